@@ -1,0 +1,36 @@
+* Common drive and loads of the receiver testbenches
+
+.include spice/surga.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+xdut inp inn outp outn data vcm vset vth ibias trim0 trim1 trim2 vdd 0 surga
+
+* IF source, 500 ohm and 1 pF each side; v(env) is the peak differential amplitude
+bsp sp 0 v = 0.6 + 0.5 * v(env) * sin(2 * pi * 10e6 * time)
+bsn sn 0 v = 0.6 - 0.5 * v(env) * sin(2 * pi * 10e6 * time)
+rsp sp inp 500
+rsn sn inn 500
+cinp inp 0 1p
+cinn inn 0 1p
+
+* references
+vvcm vcmsource 0 0.55
+rvcm vcmsource vcm 10k
+vvset vsetsource 0 0.70
+rvset vsetsource vset 10k
+vvth vthsource 0 0.61
+rvth vthsource vth 10k
+iibias 0 ibias pwl(0 0 1u 10u)
+ribias ibias 0 1meg
+
+* trim code 100, from a supply of its own so that it stays out of the power figure
+vtrim vtrimhigh 0 pwl(0 0 1u {vdd})
+rtrim2 vtrimhigh trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* loads
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+vload vddload 0 pwl(0 0 1u {vdd})
+xload datab data vddload 0 sg13g2_inv_1

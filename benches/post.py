@@ -1,0 +1,122 @@
+"""Figures of the receiver testbenches from the waveforms their decks write."""
+
+import os
+import pathlib
+import sys
+
+import measure
+from measure import MeasureError
+
+WORD = 0xB0B9
+PREAMBLE_END = 21e-6
+BIT_TIME = 4e-6
+LATENCY = 1.0e-6
+ZEROS = (37e-6, 53e-6)
+STEP_TIME = 15e-6
+RAMP_END = 1e-6
+QUIET_END = 16e-6
+IDLE_PROBE_V = 0.1e-3
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return pathlib.Path(folder)
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_VDD is missing or garbled") from error
+
+
+def output_levels(data):
+    stamps, amplitude = measure.cycle_amplitude(data["time"], data["v(outp)"] - data["v(outn)"])
+    return stamps, amplitude, measure.level_db(amplitude)
+
+
+def regulation(folder):
+    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"])
+    stamps, amplitude, level = output_levels(data)
+    stop = stamps[-1]
+
+    # A level still moving means the preset, not the loop, set it
+    slope = measure.fitted_slope(stamps, level, stop - 6e-6, stop) * 1e-6
+    if abs(slope) > 0.02:
+        raise MeasureError(f"output still moving at {slope:.3f} dB/us at the end")
+    settled = measure.window_mean(stamps, amplitude, stop - 3e-6, stop)
+    return {"error_db": measure.regulation_error_db(settled), "level_db": float(measure.level_db(settled))}
+
+
+def bits(folder):
+    data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)"])
+    threshold = 0.5 * supply()
+    expected = measure.word_bits(WORD)
+    decisions = measure.bit_decisions(
+        data["time"], data["v(data)"], PREAMBLE_END, BIT_TIME, len(expected), LATENCY, threshold
+    )
+    stamps, amplitude, _ = output_levels(data)
+    drift = measure.drift_db(stamps, amplitude, ZEROS[0] + 1e-6, ZEROS[1])
+    return {
+        "errors": measure.bit_errors(decisions, expected),
+        "drift_db": drift,
+        "decisions": "".join(str(bit) for bit in decisions),
+    }
+
+
+def rise(folder):
+    data = measure.read_wrdata(folder / "rise.dat", ["v(outp)", "v(outn)"])
+    stamps, _, level = output_levels(data)
+
+    # The CGA stays linear below +6 dB and LimGm clips above about +4 dB
+    attack = measure.slew_between(stamps, level, 5.5, 4.0, STEP_TIME) * 1e-6
+    return {
+        "settle_us": measure.settle_time(stamps, level, 1.0, STEP_TIME) * 1e6,
+        "undershoot_db": measure.undershoot_db(stamps, level, STEP_TIME),
+        "attack_db_per_us": attack,
+    }
+
+
+def release(folder):
+    data = measure.read_wrdata(folder / "release.dat", ["v(outp)", "v(outn)"])
+    stamps, _, level = output_levels(data)
+    rate = measure.fitted_slope(stamps, level, STEP_TIME + 5e-6, STEP_TIME + 40e-6) * 1e-6
+    return {"rate_db_per_us": rate}
+
+
+def startup(folder):
+    data = measure.read_wrdata(folder / "startup.dat", ["v(outp)", "v(outn)", "i(vsup)"])
+    time = data["time"]
+    quiet = time <= QUIET_END
+    stamps, current = time[quiet], -data["i(vsup)"][quiet]
+    final = measure.window_mean(stamps, current, QUIET_END - 3e-6, QUIET_END)
+    if final <= 0:
+        raise MeasureError("no supply current at the end of the quiet part")
+    deviation_pct = 100 * (current / final - 1)
+    settle = measure.settle_time(stamps, deviation_pct, 2.0, RAMP_END)
+    output = measure.settled_amplitude(time, data["v(outp)"] - data["v(outn)"], time[-1] - 3e-6, time[-1])
+    return {"settle_us": settle * 1e6, "idle_gain_db": float(measure.level_db(output, IDLE_PROBE_V))}
+
+
+BENCHES = {"regulation": regulation, "bits": bits, "rise": rise, "release": release, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]](run_folder())
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, str):
+            print(f"# {name}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
