@@ -18,9 +18,6 @@ set wr_vecnames
 option numdgt=7
 save v(outp) v(outn) v(data) i(vsup)
 tran 2n 86u 0 2n
-meas tran supply_ua avg i(vsup) from=21u to=85u
-let power = (-supply_ua + 10e-6) * {vdd} * 1e3
-echo "power_mw = $&power"
-wrdata bits.dat v(outp) v(outn) v(data)
+wrdata bits.dat v(outp) v(outn) v(data) i(vsup)
 .endc
 .end

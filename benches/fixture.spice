@@ -20,11 +20,12 @@ vvset vsetsource 0 0.70
 rvset vsetsource vset 10k
 vvth vthsource 0 0.61
 rvth vthsource vth 10k
-iibias 0 ibias pwl(0 0 1u 10u)
+* ibias, the trim level and the load supply follow the supply, ramped or not
+bibias 0 ibias i = 10u * min(1, v(vdd) / {vdd})
 ribias ibias 0 1meg
 
-* trim code 100, from a supply of its own so that it stays out of the power figure
-vtrim vtrimhigh 0 pwl(0 0 1u {vdd})
+* trim code 100, from a source of its own so that it stays out of the power figure
+btrim vtrimhigh 0 v = v(vdd)
 rtrim2 vtrimhigh trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
@@ -32,5 +33,5 @@ rtrim0 trim0 0 1k
 * loads
 coutp outp 0 0.5p
 coutn outn 0 0.5p
-vload vddload 0 pwl(0 0 1u {vdd})
+bload vddload 0 v = v(vdd)
 xload datab data vddload 0 sg13g2_inv_1

@@ -14,7 +14,7 @@ class MeasureError(Exception):
 
 # ngspice wrdata files
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -22,8 +22,8 @@ def read_wrdata(path, names):
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no 'time' header")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no '{scale}' header")
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: missing vectors {missing}")
@@ -37,10 +37,10 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: ragged rows")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: non-finite values")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time is not monotonic")
-    columns = {"time": time}
+    axis = table[:, 0]
+    if np.any(np.diff(axis) < 0):
+        raise MeasureError(f"{path}: {scale} is not monotonic")
+    columns = {scale: axis}
     for name in names:
         columns[name] = table[:, header.index(name)]
     return columns

@@ -4,6 +4,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 import measure
 from measure import MeasureError
 
@@ -16,6 +18,7 @@ STEP_TIME = 15e-6
 RAMP_END = 1e-6
 QUIET_END = 16e-6
 IDLE_PROBE_V = 0.1e-3
+IBIAS = 10e-6
 
 
 def run_folder():
@@ -32,7 +35,9 @@ def supply():
 
 def output_levels(data):
     stamps, amplitude = measure.cycle_amplitude(data["time"], data["v(outp)"] - data["v(outn)"])
-    return stamps, amplitude, measure.level_db(amplitude)
+
+    # Floor at 1 uV so that the silent supply ramp reads as a very low level
+    return stamps, amplitude, measure.level_db(np.maximum(amplitude, 1e-6))
 
 
 def regulation(folder):
@@ -49,7 +54,7 @@ def regulation(folder):
 
 
 def bits(folder):
-    data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)"])
+    data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)", "i(vsup)"])
     threshold = 0.5 * supply()
     expected = measure.word_bits(WORD)
     decisions = measure.bit_decisions(
@@ -57,8 +62,12 @@ def bits(folder):
     )
     stamps, amplitude, _ = output_levels(data)
     drift = measure.drift_db(stamps, amplitude, ZEROS[0] + 1e-6, ZEROS[1])
+    word = (data["time"] >= PREAMBLE_END) & (data["time"] <= PREAMBLE_END + len(expected) * BIT_TIME)
+    supply_current = -np.trapezoid(data["i(vsup)"][word], data["time"][word])
+    supply_current /= data["time"][word][-1] - data["time"][word][0]
     return {
         "errors": measure.bit_errors(decisions, expected),
+        "power_mw": (supply_current + IBIAS) * supply() * 1e3,
         "drift_db": drift,
         "decisions": "".join(str(bit) for bit in decisions),
     }
@@ -98,7 +107,21 @@ def startup(folder):
     return {"settle_us": settle * 1e6, "idle_gain_db": float(measure.level_db(output, IDLE_PROBE_V))}
 
 
-BENCHES = {"regulation": regulation, "bits": bits, "rise": rise, "release": release, "startup": startup}
+def loop_margin_named(path, name):
+    data = measure.read_wrdata(path, [f"{name}_re", f"{name}_im"], scale="frequency")
+    loop_gain = data[f"{name}_re"] + 1j * data[f"{name}_im"]
+    return measure.phase_margin(data["frequency"], loop_gain)
+
+
+def stability(folder):
+    cga = loop_margin_named(folder / "stability_cga.dat", "cga")
+    conduction = loop_margin_named(folder / "stability_conduction.dat", "pk")
+    slew = loop_margin_named(folder / "stability_slew.dat", "pk")
+    return {"cga_pm_deg": cga, "peakdet_pm_deg": min(conduction, slew),
+            "peakdet_conduction_pm_deg": conduction, "peakdet_slew_pm_deg": slew}
+
+
+BENCHES = {"regulation": regulation, "bits": bits, "rise": rise, "release": release, "startup": startup, "stability": stability}
 
 
 def main(arguments):

@@ -48,14 +48,15 @@ def test_release_rate_from_ramp(tmp_path):
 
 def test_bits_need_the_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    write_output(tmp_path, "bits.dat", lambda t: 0.150 + 0 * t, 86e-6, lambda t: {"v(data)": 0 * t})
+    write_output(tmp_path, "bits.dat", lambda t: 0.150 + 0 * t, 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
     with pytest.raises(MeasureError):
         post.bits(tmp_path)
 
 
 def test_bits_count_a_stuck_output(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_output(tmp_path, "bits.dat", lambda t: 0.150 + 0 * t, 86e-6, lambda t: {"v(data)": 1.2 + 0 * t})
+    write_output(tmp_path, "bits.dat", lambda t: 0.150 + 0 * t, 86e-6, lambda t: {"v(data)": 1.2 + 0 * t, "i(vsup)": -500e-6 + 0 * t})
     figures = post.bits(tmp_path)
     assert figures["errors"] == 8
     assert figures["drift_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(0.612, rel=1e-3)

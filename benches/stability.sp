@@ -1,0 +1,51 @@
+* stability: loop gains of the CGA replica loop and of the peak detector, each broken at a pin
+.include spice/wireloads.spice
+* rectifier held at its conduction current (about 23 times its 65 nA average), then at a 10 uA slew current
+.param conduction = 1.5u
+
+vsup vdd 0 {vdd}
+vvcm vcm 0 0.55
+iib1 0 ib1 5u
+iib2 0 ib2 5u
+
+* CGA, replica loop broken between loopo and loopi
+xcga v3p v3n outp outn vb3 ib1 loopo loopi vdd 0 cga
+rv3p v3p vb3 200k
+rv3n v3n vb3 200k
+coutp outp 0 0.6p
+coutn outn 0 0.6p
+lcga loopo loopi 1g
+ccga loopi injcga 1
+vinjcga injcga 0 dc 0 ac 1
+
+* peak detector at 150 mV of differential input, its rectifier held by a sink on vpk
+vpkp pkp 0 0.625
+vpkn pkn 0 0.475
+xpk pkp pkn vcm vpk vfb ib2 vdd 0 peakdet
+isink vpk 0 {conduction}
+cvpk vpk 0 20f
+lpk vpk vfb 1g
+cpk vfb injpk 1
+vinjpk injpk 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 10g
+let cga = -v(loopo) / v(loopi)
+let cga_re = real(cga)
+let cga_im = imag(cga)
+let pk = -v(vpk) / v(vfb)
+let pk_re = real(pk)
+let pk_im = imag(pk)
+wrdata stability_cga.dat cga_re cga_im
+wrdata stability_conduction.dat pk_re pk_im
+alter isink dc = 10u
+ac dec 40 1k 10g
+let pk = -v(vpk) / v(vfb)
+let pk_re = real(pk)
+let pk_im = imag(pk)
+wrdata stability_slew.dat pk_re pk_im
+.endc
+.end

@@ -1,0 +1,55 @@
+* vga: both stages through LimGm's control generator, vst pushed against each clamp in turn
+.include spice/wireloads.spice
+.include spice/vga.spice
+
+vsup vdd 0 {vdd}
+vvcm vcm 0 0.55
+vvset vset 0 0.70
+iptat 0 iptat 1u
+iib1 0 ib1 5u
+iib2 0 ib2 5u
+iib3 0 ib3 5u
+iib4 0 ib4 5u
+
+* control generator, vst driven through 10 Mohm so that the clamps bound it
+xlim vcm vset vst vref 0 0 vdd iptat ib3 ictl1a ictl1b ictl2a ictl2b vdd 0 limgm
+vsweep sweep 0 0.6
+rsweep sweep vst 10meg
+cvst vst 0 10p
+
+* source, stages, and the CGA as their load
+vsp sp 0 dc 0.6 ac 0.5
+vsn sn 0 dc 0.6 ac -0.5
+rsp sp inp 500
+rsn sn inn 500
+cinp inp 0 1p
+cinn inn 0 1p
+xvga inp inn a2p a2n ictl1a ictl1b ictl2a ictl2b ib1 ib2 vdd 0 vga
+xc23 a2p a2n v3p v3n vb3 0 coupling
+xcga v3p v3n outp outn vb3 ib4 loop loop vdd 0 cga
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+
+.control
+set num_threads=1
+setplot const
+let drive = vector(25) * 0.05
+let gain = vector(25)
+let vstate = vector(25)
+let index = 0
+while const.index < 25
+  alter vsweep dc = const.drive[const.index]
+  op
+  let const.vstate[index] = v(vst)
+  ac lin 1 10meg 10meg
+  let const.gain[index] = db(v(a2p) - v(a2n))
+  let const.index = const.index + 1
+end
+setplot const
+print vstate gain
+let range = vecmax(gain) - vecmin(gain)
+let top = vecmax(gain)
+echo "range_db = $&range"
+echo "max_gain_db = $&top"
+.endc
+.end
