@@ -178,17 +178,19 @@ def settle_time(stamps, level_values, tolerance, step_time):
     return float(times[last + 1] - step_time)
 
 
-def undershoot_db(stamps, level_values, step_time):
-    """Depth below the setpoint after the level has first fallen to it, in dB."""
-    reached = crossing_time(stamps, level_values, 0.0, step_time, falling=True)
-    chosen = stamps >= reached
+def undershoot_db(stamps, level_values, step_time, guard=0.5e-6):
+    """Depth below the setpoint after a rising step, in dB (0 when it never dips)."""
+    chosen = stamps >= step_time + guard
+    if not np.any(chosen):
+        raise MeasureError("no samples after the step")
     return max(0.0, -float(np.min(level_values[chosen])))
 
 
-def overshoot_db(stamps, level_values, step_time):
-    """Height above the setpoint after the level has first risen to it, in dB."""
-    reached = crossing_time(stamps, level_values, 0.0, step_time, falling=False)
-    chosen = stamps >= reached
+def overshoot_db(stamps, level_values, step_time, guard=0.5e-6):
+    """Height above the setpoint after a falling step, in dB (0 when it never rises past it)."""
+    chosen = stamps >= step_time + guard
+    if not np.any(chosen):
+        raise MeasureError("no samples after the step")
     return max(0.0, float(np.max(level_values[chosen])))
 
 

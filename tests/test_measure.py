@@ -172,9 +172,17 @@ def test_no_undershoot_is_zero():
     assert measure.undershoot_db(stamps, level, 0) == 0.0
 
 
-def test_overshoot_is_not_undershoot():
+def test_undershoot_ignores_the_level_above_setpoint():
+    stamps = np.arange(0, 40e-6, 0.05e-6)
+    level = np.where(stamps < 15e-6, 0.0, 6.0 * np.exp(-(stamps - 15e-6) / 5e-6) + 0.3)
+    assert measure.undershoot_db(stamps, level, 15e-6) == 0.0
+
+
+def test_overshoot_after_falling_step_both_signs():
     stamps, level = _settling(2.0)
-    assert measure.overshoot_db(stamps, -level, 0) == pytest.approx(2.0, abs=0.01)
+    falling = -level
+    assert measure.overshoot_db(stamps, falling, 5e-6) == pytest.approx(2.0, abs=0.01)
+    assert measure.undershoot_db(stamps, falling, 5e-6) == 0.0
 
 
 def test_never_settling_fails():

@@ -43,58 +43,46 @@ C {lab_pin.sym} 880 100 0 0 {name=l14 lab=pp}
 C {lab_pin.sym} 920 70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 100 0 0 {name=l16 lab=vdd}
 T {PTAT PMOS diode} 840 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MTE1 l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MTE1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=e1}
 C {lab_pin.sym} 1180 100 0 0 {name=l18 lab=iptat}
 C {lab_pin.sym} 1220 130 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=vss}
-T {I_att sets attack} 1140 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MTE2 l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 uA tail} 1140 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MTE2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l21 lab=e2}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=iptat}
 C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=vss}
-T {I_att} 1440 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MEA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 uA tail} 1440 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MEA l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l25 lab=ya}
 C {lab_pin.sym} 1780 100 0 0 {name=l26 lab=vpk}
 C {lab_pin.sym} 1820 130 0 0 {name=l27 lab=e1}
 C {lab_pin.sym} 1820 100 0 0 {name=l28 lab=vss}
-T {weak inversion} 1740 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MEB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 0 {name=l29 lab=vdd}
+T {W=16u: weak inversion} 1740 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MEB l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 0 {name=l29 lab=yb}
 C {lab_pin.sym} 2080 100 0 0 {name=l30 lab=vset}
 C {lab_pin.sym} 2120 130 0 0 {name=l31 lab=e2}
 C {lab_pin.sym} 2120 100 0 0 {name=l32 lab=vss}
-T {weak inversion} 2040 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 360 0 0 {name=RE w=0.5e-6 l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W=16u: weak inversion} 2040 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 360 0 0 {name=RE w=0.5e-6 l=165u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 330 0 0 {name=l33 lab=e1}
 C {lab_pin.sym} 0 390 0 0 {name=l34 lab=e2}
-T {degeneration: V_lin near 100 mV} -60 405 0 0 0.2 0.2 {}
+T {sets the gain near vset} -60 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 360 0 0 {name=MYD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 390 0 0 {name=l35 lab=ya}
 C {lab_pin.sym} 280 360 0 0 {name=l36 lab=ya}
 C {lab_pin.sym} 320 330 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 320 360 0 0 {name=l38 lab=vdd}
-T {copy of vpk side} 240 405 0 0 0.2 0.2 {}
+T {rectifies i + trim} 240 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 360 0 0 {name=MYM l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 0 {name=l39 lab=z}
 C {lab_pin.sym} 580 360 0 0 {name=l40 lab=ya}
 C {lab_pin.sym} 620 330 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 620 360 0 0 {name=l42 lab=vdd}
-T {copy of vpk side} 540 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=MZR l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 330 0 0 {name=l43 lab=z}
-C {lab_pin.sym} 880 360 0 0 {name=l44 lab=iptat}
-C {lab_pin.sym} 920 390 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 920 360 0 0 {name=l46 lab=vss}
-T {matched to tails} 840 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 360 0 0 {name=MRZ l=25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 390 0 0 {name=l47 lab=z}
-C {lab_pin.sym} 1180 360 0 0 {name=l48 lab=pp}
-C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1220 360 0 0 {name=l50 lab=vdd}
-T {I_rel, W/L=1/200 of MPP} 1140 405 0 0 0.2 0.2 {}
+T {excess to z} 540 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 360 0 0 {name=MRS l=25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 0 {name=l51 lab=vst}
 C {lab_pin.sym} 1480 360 0 0 {name=l52 lab=pp}
@@ -106,71 +94,71 @@ C {lab_pin.sym} 1820 330 0 0 {name=l55 lab=z}
 C {lab_pin.sym} 1780 360 0 0 {name=l56 lab=z}
 C {lab_pin.sym} 1820 390 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1820 360 0 0 {name=l58 lab=vss}
-T {takes i + I_rel when positive} 1740 405 0 0 0.2 0.2 {}
+T {rectified i} 1740 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 360 0 0 {name=MZO l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 0 {name=l59 lab=vst}
 C {lab_pin.sym} 2080 360 0 0 {name=l60 lab=z}
 C {lab_pin.sym} 2120 390 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 2120 360 0 0 {name=l62 lab=vss}
 T {attack sink} 2040 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=MTB l=2u w=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 650 0 0 {name=l63 lab=z}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=MTB l=2u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 650 0 0 {name=l63 lab=ya}
 C {lab_pin.sym} -20 620 0 0 {name=l64 lab=pp}
 C {lab_pin.sym} 20 590 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 20 620 0 0 {name=l66 lab=vdd}
-T {four trim units at code 100} -60 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 620 0 0 {name=MU00 l=10u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim offset at code 100} -60 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 620 0 0 {name=MU00 l=10u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 590 0 0 {name=l67 lab=u0}
 C {lab_pin.sym} 280 620 0 0 {name=l68 lab=iptat}
 C {lab_pin.sym} 320 650 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 320 620 0 0 {name=l70 lab=vss}
-T {trim unit 24 nA} 240 665 0 0 0.2 0.2 {}
+T {trim unit 80 nA} 240 665 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 590 0 0 {name=l71 lab=z}
+C {lab_pin.sym} 620 590 0 0 {name=l71 lab=ya}
 C {lab_pin.sym} 580 620 0 0 {name=l72 lab=trim0}
 C {lab_pin.sym} 620 650 0 0 {name=l73 lab=u0}
 C {lab_pin.sym} 620 620 0 0 {name=l74 lab=vss}
 T {switch} 540 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 620 0 0 {name=MU10 l=10u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 620 0 0 {name=MU10 l=10u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 590 0 0 {name=l75 lab=u1}
 C {lab_pin.sym} 880 620 0 0 {name=l76 lab=iptat}
 C {lab_pin.sym} 920 650 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 920 620 0 0 {name=l78 lab=vss}
-T {trim unit 24 nA} 840 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=MU11 l=10u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim unit 80 nA} 840 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=MU11 l=10u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 590 0 0 {name=l79 lab=u1}
 C {lab_pin.sym} 1180 620 0 0 {name=l80 lab=iptat}
 C {lab_pin.sym} 1220 650 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1220 620 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 620 0 0 {name=MW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 590 0 0 {name=l83 lab=z}
+C {lab_pin.sym} 1520 590 0 0 {name=l83 lab=ya}
 C {lab_pin.sym} 1480 620 0 0 {name=l84 lab=trim1}
 C {lab_pin.sym} 1520 650 0 0 {name=l85 lab=u1}
 C {lab_pin.sym} 1520 620 0 0 {name=l86 lab=vss}
 T {switch} 1440 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 620 0 0 {name=MU20 l=10u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 620 0 0 {name=MU20 l=10u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 590 0 0 {name=l87 lab=u2}
 C {lab_pin.sym} 1780 620 0 0 {name=l88 lab=iptat}
 C {lab_pin.sym} 1820 650 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1820 620 0 0 {name=l90 lab=vss}
-T {trim unit 24 nA} 1740 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 620 0 0 {name=MU21 l=10u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim unit 80 nA} 1740 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 620 0 0 {name=MU21 l=10u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 590 0 0 {name=l91 lab=u2}
 C {lab_pin.sym} 2080 620 0 0 {name=l92 lab=iptat}
 C {lab_pin.sym} 2120 650 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 2120 620 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MU22 l=10u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MU22 l=10u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l95 lab=u2}
 C {lab_pin.sym} -20 880 0 0 {name=l96 lab=iptat}
 C {lab_pin.sym} 20 910 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 20 880 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MU23 l=10u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MU23 l=10u w=0.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 850 0 0 {name=l99 lab=u2}
 C {lab_pin.sym} 280 880 0 0 {name=l100 lab=iptat}
 C {lab_pin.sym} 320 910 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 320 880 0 0 {name=l102 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 880 0 0 {name=MW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 850 0 0 {name=l103 lab=z}
+C {lab_pin.sym} 620 850 0 0 {name=l103 lab=ya}
 C {lab_pin.sym} 580 880 0 0 {name=l104 lab=trim2}
 C {lab_pin.sym} 620 910 0 0 {name=l105 lab=u2}
 C {lab_pin.sym} 620 880 0 0 {name=l106 lab=vss}
@@ -389,3 +377,39 @@ C {lab_pin.sym} 2080 1920 0 0 {name=l246 lab=gb}
 C {lab_pin.sym} 2120 1890 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 2120 1920 0 0 {name=l248 lab=vdd}
 T {to VGA2} 2040 1965 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2180 0 0 {name=MZX l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2150 0 0 {name=l249 lab=q}
+C {lab_pin.sym} -20 2180 0 0 {name=l250 lab=z}
+C {lab_pin.sym} 20 2210 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 20 2180 0 0 {name=l252 lab=vss}
+T {copy of i} -60 2225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2180 0 0 {name=MLS l=2u w=1.53u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2210 0 0 {name=l253 lab=q}
+C {lab_pin.sym} 280 2180 0 0 {name=l254 lab=pp}
+C {lab_pin.sym} 320 2150 0 0 {name=l255 lab=vdd}
+C {lab_pin.sym} 320 2180 0 0 {name=l256 lab=vdd}
+T {limit I_att + I_rel} 240 2225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2180 0 0 {name=MQD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2210 0 0 {name=l257 lab=q}
+C {lab_pin.sym} 580 2180 0 0 {name=l258 lab=q}
+C {lab_pin.sym} 620 2150 0 0 {name=l259 lab=vdd}
+C {lab_pin.sym} 620 2180 0 0 {name=l260 lab=vdd}
+T {excess over the limit} 540 2225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2180 0 0 {name=MPT l=2u w=8.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2210 0 0 {name=l261 lab=ya}
+C {lab_pin.sym} 1180 2180 0 0 {name=l262 lab=yb}
+C {lab_pin.sym} 1220 2150 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 1220 2180 0 0 {name=l264 lab=vdd}
+T {W=8.8u: centres the tt crossing} 1140 2225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2180 0 0 {name=MYB l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2210 0 0 {name=l265 lab=yb}
+C {lab_pin.sym} 1480 2180 0 0 {name=l266 lab=yb}
+C {lab_pin.sym} 1520 2150 0 0 {name=l267 lab=vdd}
+C {lab_pin.sym} 1520 2180 0 0 {name=l268 lab=vdd}
+T {W=8u: MEB stays saturated} 1440 2225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2180 0 0 {name=MQO l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2210 0 0 {name=l269 lab=vst}
+C {lab_pin.sym} 880 2180 0 0 {name=l270 lab=q}
+C {lab_pin.sym} 920 2150 0 0 {name=l271 lab=vdd}
+C {lab_pin.sym} 920 2180 0 0 {name=l272 lab=vdd}
+T {excess back into vst} 840 2225 0 0 0.2 0.2 {}

@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures come from schematic runs at tt unless a corner is named.
+
+VGA stage
+---------
+
+Gain capped near 21 dB
+   The 0.13 um input devices have an Early voltage of about 0.5 V, so their output conductance swamped the load at high gain. The input pair is now cascoded, which also removes its Miller load on the previous stage.
+
+Input noise of 9.8 nV/rtHz
+   The input pair's transconductance was too low. The tail is now 8 times ictla with W = 34 um.
+
+Bandwidth set by the next stage
+   The next stage's input capacitance limited the bandwidth at maximum gain. The pair is 34 um and the cascode 10 um wide.
+
+Gain collapse at slow_hot
+   At x of 0.9 and above the gain fell to 1 dB, which would latch the gain loop. The narrow PMOS sources needed about 1 V of source-gate voltage, so their reference fell to 0.1 V and starved the load diodes. The sources are now twice as wide.
+
+CGA
+---
+
+Loop amplifier could not pull low enough
+   Its NMOS pairs sit at a 0.95 V input level, so the output could not fall below about 0.6 V. An NMOS control device and a PMOS second stage fixed it.
+
+High-current latch
+   With the replica collapsed, the main pair starved and the loop ran to its maximum current. A current cap (M25) now limits the control device to 8 uA.
+
+Off state at power-up
+   With its inputs at vdd the main pair starved and the loop stayed off. A 3 uA trickle current (M28) starts it.
+
+Reference current mismatch of 47%
+   The replica step and the gain reference came from mirrors at different drain voltages. One resistor string now carries both, so the gain target depends on a resistor ratio alone.
+
+Systematic offset of 11% in the loop amplifier
+   M26 ran at a different current density from M21. Matching them removed the offset.
+
+Peak detector
+-------------
+
+Offset of 40 to 60 mV with no signal
+   The two sides of each rectifier half sit at different drain voltages, so mirror and input currents differ by a few percent, which the detector's 18 uS transconductance turns into tens of millivolts. NMOS cascodes pushed the reference device into triode and latched vpk at vdd, so they were removed, and the reference-pair degeneration was trimmed to 31 kohm to centre the 150 mV reading at tt. The offset itself is still there and stays below vset, so LimGm still releases with no signal.
+
+Rectifier conducting between peaks
+   The catch device first let the rectifier diode conduct about 80 nA, more than the 65 nA bleed. Its replica diode is now 20 times wider.
+
+Storage unit
+------------
+
+Floating resistor body
+   Rz's body terminal became a local net inside the cell and the operating point failed. It is tied to vref, the cell's lower plate.
+
+LimGm
+-----
+
+Soft release region
+   The release current faded over about 80 mV instead of clipping just below vset. The z diode and its output mirror are now W/L = 1/8, which makes the clip sharp.
+
+Maximum-gain clamp stealing release current
+   The clamp leaked 24% of I_rel at 10 dB below maximum gain. Its output mirror is now 1/40 of the sensing device, which gives 4.9%.
+
+Linear range of 194 mV
+   Source degeneration barely widened the error pair, because the weak-inversion 2/gm term dominates, so the attack-side range measured with the carrier is 194 mV against 40 to 110 mV. Not fixed yet. The loop is slower than planned near the setpoint, and the rise testbench reads attack_db_per_us of 0.87 to 0.93 dB/us at tt, under the 1 dB/us limit.
+
+ASK detector and comparator
+---------------------------
+
+Detector offset of 41 mV
+   Because I0 flows through the rectifier, each 1% of mirror error shows up as about 4 mV at vfout. Matching the drain levels, L = 2 um and cascodes (MN18 to MN20) brought it to 4.2 mV.
+
+Detector output 20 to 24% under the 2/pi law
+   About a fifth of the rectified current is lost at each carrier zero crossing, because the loser node of the winner-take-all rectifier must swing about 0.3 V on about 25 fF. Not fixed yet. The slicing level of 60 mV still lies between the detected one (73 mV) and zero (18 mV), so the bits are recovered at tt.
+
+Comparator hysteresis of 3.1 mV
+   The cross-coupled pair was sized from a weak-inversion estimate, but the loads sit in moderate inversion. A cross-pair to diode ratio of 1.5 gives 14.7 mV.
+
+Bias
+----
+
+Outputs at 6.2 uA instead of 5 uA
+   The 1 Mohm across ibias adds about 0.9 uA, and short mirrors were sensitive to drain voltage. The mirrors are now L = 4 um with a one-in-five NMOS ratio, which gives 4.97 uA.
+
+Testbenches
+-----------
+
+Whole receiver dead at the operating point
+   The fixture ramped ibias from zero with a PWL source, so a testbench with a constant supply found its operating point with no bias and started from a dead receiver. ibias, the trim level and the load supply now follow the supply through behavioural sources.
+
+Preset points shifted by one segment
+   The first vst preset table paired each segment with the next segment's slope, which put vst 8 dB too low. The preset then started the loop below the setpoint, where it could only release, and the regulation measurement refused the moving level. The table is now consistent, and the refusal is how it was caught.
+
+Parameters inside control blocks
+   ngspice does not substitute ``{vdd}`` or deck parameters inside ``.control``. Power is computed by the post script from the supply current and ``SIGNOFF_VDD``, and the stability testbench writes its slew current as a number.
