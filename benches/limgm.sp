@@ -66,7 +66,7 @@ alter vpk2 dc = 0.55
 op
 let vrefv = v(vref2)
 set vrefs = $&vrefv
-dc vst2 0.4 0.9 0.001
+dc vst2 0.4 1.1 0.001
 let gain = 40 * log10(i(vma1) / i(vmb1))
 let k = -1
 let gtop = -1
