@@ -17,7 +17,7 @@ ZEROS = (37e-6, 53e-6)
 STEP_TIME = 15e-6
 RAMP_END = 1e-6
 QUIET_END = 16e-6
-IDLE_PROBE_V = 0.1e-3
+IDLE_PROBE_V = 0.02e-3
 IBIAS = 10e-6
 
 
@@ -31,6 +31,14 @@ def supply():
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError("SIGNOFF_VDD is missing or garbled") from error
+
+
+def attempt(figure):
+    """A figure, or the error that kept it from being measured."""
+    try:
+        return figure()
+    except MeasureError as error:
+        return error
 
 
 def output_levels(data):
@@ -78,11 +86,10 @@ def rise(folder):
     stamps, _, level = output_levels(data)
 
     # The CGA stays linear below +6 dB and LimGm clips above about +4 dB
-    attack = measure.slew_between(stamps, level, 5.5, 4.0, STEP_TIME) * 1e-6
     return {
-        "settle_us": measure.settle_time(stamps, level, 1.0, STEP_TIME) * 1e6,
-        "undershoot_db": measure.undershoot_db(stamps, level, STEP_TIME),
-        "attack_db_per_us": attack,
+        "settle_us": attempt(lambda: measure.settle_time(stamps, level, 1.0, STEP_TIME) * 1e6),
+        "undershoot_db": attempt(lambda: measure.undershoot_db(stamps, level, STEP_TIME)),
+        "attack_db_per_us": attempt(lambda: measure.slew_between(stamps, level, 5.5, 4.0, STEP_TIME) * 1e-6),
     }
 
 
@@ -114,10 +121,13 @@ def loop_margin_named(path, name):
 
 
 def stability(folder):
-    cga = loop_margin_named(folder / "stability_cga.dat", "cga")
-    conduction = loop_margin_named(folder / "stability_conduction.dat", "pk")
-    slew = loop_margin_named(folder / "stability_slew.dat", "pk")
-    return {"cga_pm_deg": cga, "peakdet_pm_deg": min(conduction, slew),
+    cga = attempt(lambda: loop_margin_named(folder / "stability_cga.dat", "cga"))
+    conduction = attempt(lambda: loop_margin_named(folder / "stability_conduction.dat", "pk"))
+    slew = attempt(lambda: loop_margin_named(folder / "stability_slew.dat", "pk"))
+    worst = conduction if isinstance(conduction, MeasureError) else slew
+    if not isinstance(conduction, MeasureError) and not isinstance(slew, MeasureError):
+        worst = min(conduction, slew)
+    return {"cga_pm_deg": cga, "peakdet_pm_deg": worst,
             "peakdet_conduction_pm_deg": conduction, "peakdet_slew_pm_deg": slew}
 
 
@@ -133,12 +143,17 @@ def main(arguments):
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
+    # A figure that failed is left unprinted, so its row reads as not measured
+    failed = 0
     for name, value in figures.items():
-        if isinstance(value, str):
+        if isinstance(value, MeasureError):
+            print(f"measurement of {name} failed: {value}", file=sys.stderr)
+            failed += 1
+        elif isinstance(value, str):
             print(f"# {name}: {value}")
         else:
             print(f"{name} = {value:.6g}")
-    return 0
+    return 1 if failed == len(figures) else 0
 
 
 if __name__ == "__main__":

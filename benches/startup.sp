@@ -1,8 +1,8 @@
-* startup: 1 us supply ramp with no signal, then a 0.1 mV carrier to read the idle gain
+* startup: 1 us supply ramp with no signal, then a 0.02 mV carrier to read the idle gain
 .include benches/fixture.spice
 
 vsup vdd 0 pwl(0 0 1u {vdd})
-venv env 0 pwl(0 0 16u 0 16.02u 0.1m 30u 0.1m)
+venv env 0 pwl(0 0 16u 0 16.02u 0.02m 30u 0.02m)
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ The plan was reviewed before circuit work by reviewers who had not written it an
      - A LimGm linear range of 5 to 10 mV puts the crossover at 1 to 2 MHz, where the detector lag leaves -12 to 41 degrees of margin.
      - blocks loop stability
      - LimGm is linear over 40 to 110 mV on the attack side and clips at I_rel just below vset, for a crossover of 100 to 300 kHz.
-     - ``limgm`` (vlin_mv, gm_na_per_db, att_na, rel_na), ``rise`` (undershoot_db); agc_pm_deg *model*
+     - ``limgm`` (vlin_mv within 40 to 110 mV, gm_na_per_db, att_na, rel_na), ``rise`` (undershoot_db, attack_db_per_us); agc_pm_deg *model*
    * - 4
      - vst winds up past the end of the gain range, so 48.5 dB must be shed at 50 mV and acquisition takes 18 to 27 us.
      - risks bits at 50 mV

@@ -61,7 +61,13 @@ Maximum-gain clamp stealing release current
    The clamp leaked 24% of I_rel at 10 dB below maximum gain. Its output mirror is now 1/40 of the sensing device, which gives 4.9%.
 
 Linear range of 194 mV
-   Source degeneration barely widened the error pair, because the weak-inversion 2/gm term dominates, so the attack-side range measured with the carrier is 194 mV against 40 to 110 mV. Not fixed yet. The loop is slower than planned near the setpoint, and the rise testbench reads attack_db_per_us of 0.87 to 0.93 dB/us at tt, under the 1 dB/us limit.
+   Source degeneration barely widened the error pair, because its tails equalled I_att and the weak-inversion 2/gm term dominated, so the attack-side range measured with the carrier was 194 mV against 40 to 110 mV. The loop was slow near the setpoint, the rise testbench read 0.87 to 0.93 dB/us of attack (limit 1 dB/us), and regulation at 0.5 and 1 mV had not settled after 20 us. The pair now runs on 1 uA tails with 86 kohm of degeneration, and a separate current-mode clip limits the attack current. The limgm testbench reads 71 mV, and rise reads 2.8 to 3.7 dB/us.
+
+Setpoint offset from a sink at another drain voltage
+   A fixed tail-copy sink on node z sat at 0.1 to 0.25 V while the tails sat higher, which gave 6 to 12% current error and 10 to 30 mV of setpoint offset. The pair's two sides are now subtracted directly, with no fixed sink.
+
+Setpoint moving 32 mV at slow_cold
+   A PMOS copy of the NMOS tail changed its ratio by about 20% across corners. MEB's own current now feeds the subtraction through a PMOS mirror, so only like devices are matched. The DC crossing is 0.6999 V at tt and 0.6967 V at slow_cold.
 
 ASK detector and comparator
 ---------------------------
@@ -70,7 +76,16 @@ Detector offset of 41 mV
    Because I0 flows through the rectifier, each 1% of mirror error shows up as about 4 mV at vfout. Matching the drain levels, L = 2 um and cascodes (MN18 to MN20) brought it to 4.2 mV.
 
 Detector output 20 to 24% under the 2/pi law
-   About a fifth of the rectified current is lost at each carrier zero crossing, because the loser node of the winner-take-all rectifier must swing about 0.3 V on about 25 fF. Not fixed yet. The slicing level of 60 mV still lies between the detected one (73 mV) and zero (18 mV), so the bits are recovered at tt.
+   About a fifth of the rectified current was lost at each carrier zero crossing, because the loser node of the winner-take-all rectifier had to swing about 0.3 V on about 25 fF. The rectifier is now four steering switches on the input pair's drains, driven by a three-stage limiter, so nothing swings at the zero crossing. The law error is +2.1% at tt. At slow_cold it is -34.5%, because the switch gate level comes from a resistor drop from vdd and the input pair's drains sit close to their sources there.
+
+Limiter stage in triode
+   The first limiter stage's outputs sat near vdd, leaving 0.03 V across the second stage. Each stage now has a shared level-shift resistor to vdd.
+
+Dump switches tied to vdd
+   The short-channel dump switches took about 65% of I0 at rest, which gave -83 mV of offset. The dump current now goes into MP8, a copy of the output diode.
+
+Replica transconductance 13% high
+   The output filter's replica pair read 28.4 uS against a quarter of the input pair's 25.2 uS with exactly four times R1. R2 to R5 are 10.3 um long, a trim at tt that may not hold across process.
 
 Comparator hysteresis of 3.1 mV
    The cross-coupled pair was sized from a weak-inversion estimate, but the loads sit in moderate inversion. A cross-pair to diode ratio of 1.5 gives 14.7 mV.

@@ -60,3 +60,20 @@ def test_bits_count_a_stuck_output(tmp_path, monkeypatch):
     assert figures["errors"] == 8
     assert figures["drift_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(0.612, rel=1e-3)
+
+
+def test_rise_keeps_the_figures_it_can_measure(tmp_path, capsys, monkeypatch):
+    level = lambda t: np.where(t < 15e-6, 0.150, 0.150 * 10 ** (np.maximum(20 - 4 * (t - 15e-6) / 1e-6, 3) / 20))
+    write_output(tmp_path, "rise.dat", level, 50e-6)
+    figures = post.rise(tmp_path)
+    assert isinstance(figures["settle_us"], MeasureError)
+    assert figures["attack_db_per_us"] == pytest.approx(4.0, rel=0.05)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["rise"]) == 0
+    printed = capsys.readouterr().out
+    assert "attack_db_per_us = " in printed and "settle_us" not in printed
+
+
+def test_nothing_measured_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["rise"]) == 1

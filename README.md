@@ -20,7 +20,40 @@ inn --||--                               |
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists with estimated wire loads, no layout) at the typical corner (tt, 1.2 V, 27 C), run by `signoff sim signoff/surga.toml BENCH --corner tt`. The slow and fast corners are not closed yet; what misses there is listed in `signoff/pending`.
+
+| row | testbench | figure at tt | limit |
+|---|---|---|---|
+| function_tt, bits | bits, 0.5, 5 and 50 mV | 0 bit errors of 16 | 0 |
+| zero_drift | bits | 0.25 to 0.64 dB | at most 1 dB |
+| power | bits | 0.44 to 0.50 mW | at most 1.2 mW (stretch 0.8 mW) |
+| regulation | regulation, 0.5 to 50 mV | 0.32 to 0.51 dB | within 2 dB |
+| low_input (stretch) | regulation, 0.2 mV | 0.72 dB | within 2 dB |
+| rise_settle | rise, from 0.5 and 5 mV | 10.8 and 8.9 us | at most 30 us |
+| rise_undershoot | rise | 0 dB | at most 1 dB |
+| attack | rise | 2.8 and 3.7 dB/us | at least 1 dB/us |
+| release | release, from 5 and 50 mV | 0.036 and 0.046 dB/us | 0.032 to 0.0625 dB/us |
+| vga_range | vga | 76.6 dB | at least 50 dB |
+| peakdet_stability | stability | 60.2 deg | at least 45 deg |
+| cga_stability | stability | 105 deg | at least 45 deg |
+| startup | startup | 1.2 us | at most 5 us |
+
+The project's own block figures at tt, from the same kind of run:
+
+| figure | testbench | value |
+|---|---|---|
+| peak detector hold time constant | peakdet | 0.71 us |
+| peak detector error at 150 mV | peakdet | -0.16% |
+| vpk overshoot when the carrier starts | peakdet | 2.8% (target 1%, open) |
+| LimGm attack and release limits | limgm | 547 nA and 5.2 nA |
+| LimGm attack-side linear range | limgm | 71 mV |
+| clamp leakage 10 dB below maximum gain | limgm | 4.8% of I_rel |
+| control slope k | limgm | 447 dB/V |
+| ASK detector against (2/pi) A | askdet | +2.1% worst, offset 0.3 mV, pole 530 kHz |
+| comparator hysteresis and delay | comparator | 14.7 mV, 0.018 us |
+| chain input noise at maximum gain | noise | 9.2 nV/rtHz with the source, 47 MHz noise bandwidth, 63 uV rms |
+| idle gain after power-up | startup | 59.0 dB |
+| PTAT current after 1 us and 1 ms ramps | bias | 1.00 and 1.00 uA |
 
 ## Getting started
 
