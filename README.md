@@ -45,6 +45,7 @@ The project's own block figures at tt, from the same kind of run:
 | peak detector hold time constant | peakdet | 0.71 us |
 | peak detector error at 150 mV | peakdet | -0.16% |
 | vpk overshoot when the carrier starts | peakdet | 2.8% (target 1%, open) |
+| first VGA stage input noise at maximum gain | vga_stage | 8.2 nV/rtHz (target 8, open) |
 | LimGm attack and release limits | limgm | 547 nA and 5.2 nA |
 | LimGm attack-side linear range | limgm | 71 mV |
 | clamp leakage 10 dB below maximum gain | limgm | 4.8% of I_rel |
@@ -52,8 +53,12 @@ The project's own block figures at tt, from the same kind of run:
 | ASK detector against (2/pi) A | askdet | +2.1% worst, offset 0.3 mV, pole 530 kHz |
 | comparator hysteresis and delay | comparator | 14.7 mV, 0.018 us |
 | chain input noise at maximum gain | noise | 9.2 nV/rtHz with the source, 47 MHz noise bandwidth, 63 uV rms |
-| idle gain after power-up | startup | 59.0 dB |
+| idle gain after power-up, 0.02 mV probe | startup | 58.9 dB, about 3 dB under the 62 dB that the noise testbench reads with vst held at the maximum-gain clamp (open) |
 | PTAT current after 1 us and 1 ms ramps | bias | 1.00 and 1.00 uA |
+
+## CPU time
+
+The CPU time of every testbench at tt is in `doc/cpu_time.rst`.
 
 ## Getting started
 
