@@ -38,8 +38,12 @@ xdet_idle inp_idle inn_idle vcm_idle vf_idle ib_idle vdd_idle 0 askdet
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 save v(vf_one) v(vcm_one) v(vf_step) v(vcm_step) v(vf_idle) v(vcm_idle) i(vdd_idle)
 tran 1n 30u
+wrdata askdet.dat v(vf_one) v(vcm_one) v(vf_step) v(vcm_step)
 
 * settled averages
 let out_one = 0
@@ -60,23 +64,6 @@ meas tran level_step avg v(vcm_step) from=27u to=30u
 meas tran out_idle avg v(vf_idle) from=15u to=20u
 meas tran level_idle avg v(vcm_idle) from=15u to=20u
 meas tran supply avg i(vdd_idle) from=15u to=20u
-
-* law
-let ideal_one = 2 * 0.15 / pi
-let ideal_zero = 2 * 0.0375 / pi
-let error_one = 100 * ((out_one - level_one) / ideal_one - 1)
-let error_zero = 100 * ((out_zero - level_zero) / ideal_zero - 1)
-if out_one > 0
-  if out_zero > 0
-    let law_error = error_one
-    if abs(error_zero) > abs(error_one)
-      let law_error = error_zero
-    end
-    echo "law_error_pct = $&law_error"
-    echo "one_error_pct = $&error_one"
-    echo "zero_error_pct = $&error_zero"
-  end
-end
 
 * offset
 if out_idle > 0

@@ -186,14 +186,6 @@ def undershoot_db(stamps, level_values, step_time, guard=0.5e-6):
     return max(0.0, -float(np.min(level_values[chosen])))
 
 
-def overshoot_db(stamps, level_values, step_time, guard=0.5e-6):
-    """Height above the setpoint after a falling step, in dB (0 when it never rises past it)."""
-    chosen = stamps >= step_time + guard
-    if not np.any(chosen):
-        raise MeasureError("no samples after the step")
-    return max(0.0, float(np.max(level_values[chosen])))
-
-
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees of a negative-feedback loop gain T (closed loop 1/(1+T))."""
     frequency = np.asarray(frequency, dtype=float)

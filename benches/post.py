@@ -19,6 +19,7 @@ RAMP_END = 1e-6
 QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 IBIAS = 10e-6
+DETECTOR_WINDOW = (15e-6, 20e-6)
 
 
 def run_folder():
@@ -131,7 +132,25 @@ def stability(folder):
             "peakdet_conduction_pm_deg": conduction, "peakdet_slew_pm_deg": slew}
 
 
-BENCHES = {"regulation": regulation, "bits": bits, "rise": rise, "release": release, "startup": startup, "stability": stability}
+def askdet(folder):
+    names = ["v(vf_one)", "v(vcm_one)", "v(vf_step)", "v(vcm_step)"]
+    data = measure.read_wrdata(folder / "askdet.dat", names)
+    time = data["time"]
+
+    # One at 150 mV, and the zero of 37.5 mV before the step, both settled
+    def law(output, reference, amplitude):
+        level = measure.window_mean(time, data[reference], *DETECTOR_WINDOW)
+        return 100 * measure.detector_law_error(time, data[output], level, amplitude, *DETECTOR_WINDOW)
+
+    one = attempt(lambda: law("v(vf_one)", "v(vcm_one)", 0.150))
+    zero = attempt(lambda: law("v(vf_step)", "v(vcm_step)", 0.0375))
+    worst = one if isinstance(one, MeasureError) else zero
+    if not isinstance(one, MeasureError) and not isinstance(zero, MeasureError):
+        worst = max(one, zero, key=abs)
+    return {"law_error_pct": worst, "one_error_pct": one, "zero_error_pct": zero}
+
+
+BENCHES = {"regulation": regulation, "bits": bits, "rise": rise, "release": release, "startup": startup, "stability": stability, "askdet": askdet}
 
 
 def main(arguments):

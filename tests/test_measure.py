@@ -178,13 +178,6 @@ def test_undershoot_ignores_the_level_above_setpoint():
     assert measure.undershoot_db(stamps, level, 15e-6) == 0.0
 
 
-def test_overshoot_after_falling_step_both_signs():
-    stamps, level = _settling(2.0)
-    falling = -level
-    assert measure.overshoot_db(stamps, falling, 5e-6) == pytest.approx(2.0, abs=0.01)
-    assert measure.undershoot_db(stamps, falling, 5e-6) == 0.0
-
-
 def test_never_settling_fails():
     stamps = np.arange(0, 10e-6, 0.1e-6)
     with pytest.raises(MeasureError):

@@ -77,3 +77,21 @@ def test_rise_keeps_the_figures_it_can_measure(tmp_path, capsys, monkeypatch):
 def test_nothing_measured_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["rise"]) == 1
+
+
+@pytest.mark.parametrize("one_gain, zero_gain, worst", [(1.02, 0.96, -4.0), (1.04, 0.98, 4.0)])
+def test_askdet_law_worst_by_magnitude(tmp_path, one_gain, zero_gain, worst):
+    time = np.arange(0, 30e-6, 1e-9)
+    rectified = np.abs(np.sin(2 * np.pi * 10e6 * time))
+    columns = {
+        "v(vf_one)": 0.55 + 0.150 * one_gain * rectified,
+        "v(vcm_one)": 0.55 + 0 * time,
+        "v(vf_step)": 0.55 + 0.0375 * zero_gain * rectified,
+        "v(vcm_step)": 0.55 + 0 * time,
+    }
+    table = np.column_stack([time] + list(columns.values()))
+    np.savetxt(tmp_path / "askdet.dat", table, header="time " + " ".join(columns), comments=" ")
+    figures = post.askdet(tmp_path)
+    assert figures["one_error_pct"] == pytest.approx(100 * (one_gain - 1), abs=0.1)
+    assert figures["zero_error_pct"] == pytest.approx(100 * (zero_gain - 1), abs=0.1)
+    assert figures["law_error_pct"] == pytest.approx(worst, abs=0.1)
