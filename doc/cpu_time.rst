@@ -89,4 +89,4 @@ Each figure is the user CPU time of one ``signoff sim signoff/surga.toml BENCH -
 
 The tt corner costs about 2480 CPU seconds (41 minutes), of which the whole-receiver transients take 2200. The four corners cost about four times that, plus the mismatch testbench's 30 samples at slow_cold, so a whole ``signoff run`` needs a little under three CPU hours, inside the plan's 150 CPU minutes only once the runs overlap on the 8 cores. Receiver transients run at 2.5 to 4.2 CPU seconds per microsecond, above the plan's estimate of 2, mostly because the 10 MHz carrier and the 20 ns ASK edges hold the time step near 2 ns.
 
-A whole ``.ci/run`` on a clean clone took 25.4 minutes of wall time on the 8-core machine, of which ``signoff run`` took 25.2 minutes.
+A whole ``.ci/run`` on a clean clone took 25.4 and 28.3 minutes of wall time in two runs on the 8-core machine, nearly all of it in ``signoff run``.

@@ -58,7 +58,7 @@ The project's own block figures at tt, from the same kind of run:
 
 ## CPU time
 
-The CPU time of every testbench at tt is in `doc/cpu_time.rst`. A whole `.ci/run` on a clean clone (setup, netlists, tests and `signoff run` at all four corners) took 25.4 minutes of wall time on the 8-core machine and ended with SIGNOFF OPEN, every failing item being on the pending list. The noise testbench is run by `signoff sim` only, because no row reads its figures. In that run the bits and startup testbenches found their operating point only through ngspice's transient fallback, which signoff notes.
+The CPU time of every testbench at tt is in `doc/cpu_time.rst`. A whole `.ci/run` on a clean clone (setup, netlists, tests and `signoff run` at all four corners) took 25 to 28 minutes of wall time (two runs) on the 8-core machine and ended with SIGNOFF OPEN, every failing item being on the pending list. The noise testbench is run by `signoff sim` only, because no row reads its figures. In that run the bits and startup testbenches found their operating point only through ngspice's transient fallback, which signoff notes.
 
 ## Getting started
 
