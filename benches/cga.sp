@@ -1,6 +1,6 @@
-* cga block testbench: gain, bandwidth, linearity, replica loop margin and start-up
+* cga block testbench: gain, bandwidth, linearity and start-up of the replica loop
 
-.param amp=1m rbreak=1 cbreak=1e-18 tramp=1u
+.param amp=1m tramp=1u
 
 * supply ramps for the start-up run
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -15,13 +15,8 @@ csp srcp 0 1p
 csn srcn 0 1p
 xcin srcp srcn inp inn vb 0 coupling
 
-xdut inp inn outp outn vb ib loopo loopi vdd 0 cga
-
-* loop break: 1 GH closes the loop at DC only, rbreak shorts it except in the loop gain run
-lbrk loopo loopi 1e9
-rbrk loopo loopi {rbreak}
-cinj inj loopi {cbreak}
-vinj inj 0 dc 0 ac 0
+* replica loop closed as in the receiver; the stability testbench breaks it for its margin
+xdut inp inn outp outn vb ib loop loop vdd 0 cga
 
 * output pin load, wire and both detector couplings per side
 cpinp outp 0 0.5p
@@ -37,7 +32,7 @@ caskp askp 0 50f
 caskn askn 0 50f
 
 * the replica loop has an off state, so the operating point starts near the one the start-up run reaches
-.nodeset v(loopo)=0.34 v(loopi)=0.34 v(xdut.dout)=0.76
+.nodeset v(loop)=0.34 v(xdut.dout)=0.76
 
 * differential probes
 edin din 0 inp inn 1
@@ -57,7 +52,7 @@ let replica_mv = v(drep)*1000
 let target_mv = v(dref)*1000
 echo "vb_v = $&v(vb)"
 echo "out_cm_v = $&v(outp)"
-echo "loopo_v = $&v(loopo)"
+echo "loop_v = $&v(loop)"
 echo "replica_step_mv = $&replica_mv"
 echo "reference_step_mv = $&target_mv"
 echo "idd_op_ua = $&idd_op"
@@ -76,31 +71,6 @@ echo "gain_db_10mhz = $&g10"
 echo "bw_mhz = $&bw_mhz"
 let gmag10 = 10^(g10/20)
 set gsig = "$&gmag10"
-
-* replica loop gain, broken between loopo and loopi
-alterparam rbreak=1e12
-alterparam cbreak=1
-reset
-alter vinj ac=1
-ac dec 50 1 1g
-let tloop = -v(loopo)/v(loopi)
-let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac tdc find tdb at=10
-meas ac fc when tdb=0 fall=1
-meas ac phc find tph when tdb=0 fall=1
-let pm = 180 + phc
-if pm > 180
-  let pm = pm - 360
-end
-let fc_khz = fc/1e3
-echo "loop_gain_db_dc = $&tdc"
-echo "loop_fc_khz = $&fc_khz"
-echo "loop_pm_deg = $&pm"
-alterparam rbreak=1
-alterparam cbreak=1e-18
-reset
-alter vinj ac=0
 
 * start-up from a supply ramp
 tran 5n 6u

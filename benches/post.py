@@ -42,6 +42,14 @@ def attempt(figure):
         return error
 
 
+def worst(figures, key):
+    """The worst of several figures, or the first error among them."""
+    for figure in figures:
+        if isinstance(figure, MeasureError):
+            return figure
+    return key(figures)
+
+
 def output_levels(data):
     stamps, amplitude = measure.cycle_amplitude(data["time"], data["v(outp)"] - data["v(outn)"])
 
@@ -125,10 +133,7 @@ def stability(folder):
     cga = attempt(lambda: loop_margin_named(folder / "stability_cga.dat", "cga"))
     conduction = attempt(lambda: loop_margin_named(folder / "stability_conduction.dat", "pk"))
     slew = attempt(lambda: loop_margin_named(folder / "stability_slew.dat", "pk"))
-    worst = conduction if isinstance(conduction, MeasureError) else slew
-    if not isinstance(conduction, MeasureError) and not isinstance(slew, MeasureError):
-        worst = min(conduction, slew)
-    return {"cga_pm_deg": cga, "peakdet_pm_deg": worst,
+    return {"cga_pm_deg": cga, "peakdet_pm_deg": worst([conduction, slew], min),
             "peakdet_conduction_pm_deg": conduction, "peakdet_slew_pm_deg": slew}
 
 
@@ -144,13 +149,19 @@ def askdet(folder):
 
     one = attempt(lambda: law("v(vf_one)", "v(vcm_one)", 0.150))
     zero = attempt(lambda: law("v(vf_step)", "v(vcm_step)", 0.0375))
-    worst = one if isinstance(one, MeasureError) else zero
-    if not isinstance(one, MeasureError) and not isinstance(zero, MeasureError):
-        worst = max(one, zero, key=abs)
-    return {"law_error_pct": worst, "one_error_pct": one, "zero_error_pct": zero}
+    largest = lambda values: max(values, key=abs)
+    return {"law_error_pct": worst([one, zero], largest), "one_error_pct": one, "zero_error_pct": zero}
 
 
-BENCHES = {"regulation": regulation, "bits": bits, "rise": rise, "release": release, "startup": startup, "stability": stability, "askdet": askdet}
+BENCHES = {
+    "regulation": regulation,
+    "bits": bits,
+    "rise": rise,
+    "release": release,
+    "startup": startup,
+    "stability": stability,
+    "askdet": askdet,
+}
 
 
 def main(arguments):

@@ -31,7 +31,7 @@ The plan was reviewed before circuit work by reviewers who had not written it an
      - vst winds up past the end of the gain range, so 48.5 dB must be shed at 50 mV and acquisition takes 18 to 27 us.
      - risks bits at 50 mV
      - vst is clamped where x reaches x_max, the storage unit is referred to the maximum-gain clamp, and attack is at least 3.5 dB/us at the slow corners.
-     - ``startup`` (idle_gain_db, 58.9 dB at tt against about 62 dB at the clamp, still open), ``bits`` at 50 mV; slow corners *corners*, where bits at 50 mV still misses one bit
+     - ``startup`` (idle_gain_db, 58.9 dB in the tt schematic run against about 62 dB at the clamp in the noise testbench, still open), ``bits`` at 50 mV; slow corners *corners*, where bits at 50 mV still misses one bit
    * - 5
      - x_max set for 50 dB leaves the loop 3 to 53 dB, 3.5 dB short at the 0.5 mV end for corner losses.
      - risks regulation at 0.5 mV

@@ -107,3 +107,15 @@ Preset points shifted by one segment
 
 Parameters inside control blocks
    ngspice does not substitute ``{vdd}`` or deck parameters inside ``.control``. Power is computed by the post script from the supply current and ``SIGNOFF_VDD``, and the stability testbench writes its slew current as a number.
+
+Mismatch ramp too narrow
+   The first mismatch testbench ramped the amplitude from 130 to 175 mV, so at tt 3 of 30 samples crossed the setpoint outside the ramp and gave no figure. The ramp now runs from 105 to 210 mV over 40 us, at about the same slope, so a sample that misses by up to 2.9 dB still prints its error.
+
+One failed figure hiding the others
+   The rise and stability post scripts stopped at the first figure that could not be measured, so a run that never settled printed neither its undershoot nor its attack rate. Each figure is now measured on its own, a failed one is left unprinted (its row reads as not measured), and the script fails only when nothing was measured.
+
+CGA loop margin measured twice
+   The CGA block testbench broke the replica loop for its own margin as well as the stability testbench. At slow_hot its failed crossover measure voided the whole run, including the gain. The block testbench now keeps the loop closed, and the margin comes from the stability testbench alone. Its start-up measure still fails at slow_hot, where the loop does not settle, so the gain there is still not read.
+
+Idle gain probe near the setpoint
+   A 0.1 mV probe gave about 90 mV at the output at maximum gain, close enough to the setpoint for the peak detector's small-signal offset to start the attack. The probe is now 0.02 mV. The idle gain read the same (58.9 dB at tt), so the 3 dB shortfall against the maximum-gain clamp has another cause, not found yet.

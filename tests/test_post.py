@@ -95,3 +95,10 @@ def test_askdet_law_worst_by_magnitude(tmp_path, one_gain, zero_gain, worst):
     assert figures["one_error_pct"] == pytest.approx(100 * (one_gain - 1), abs=0.1)
     assert figures["zero_error_pct"] == pytest.approx(100 * (zero_gain - 1), abs=0.1)
     assert figures["law_error_pct"] == pytest.approx(worst, abs=0.1)
+
+
+def test_worst_takes_either_order_and_passes_errors_on():
+    assert post.worst([40.0, 60.0], min) == 40.0
+    assert post.worst([60.0, 40.0], min) == 40.0
+    error = MeasureError("no crossing")
+    assert post.worst([60.0, error], min) is error
