@@ -25,7 +25,7 @@ cwp outp 0 30f
 cwn outn 0 30f
 xpk outp outn pkp pkn vcm 0 coupling
 xask outp outn askp askn vcm 0 coupling
-vcm vcm 0 0.55
+vcm vcm 0 0.65
 cpkp pkp 0 50f
 cpkn pkn 0 50f
 caskp askp 0 50f

@@ -13,14 +13,13 @@ rsn sn inn 500
 cinp inp 0 1p
 cinn inn 0 1p
 
-* references
-vvcm vcmsource 0 0.55
+* references, ibias, the trim level and the load supply follow the supply, ramped or not
+bvcm vcmsource 0 v = 0.65 * min(1, v(vdd) / {vdd})
 rvcm vcmsource vcm 10k
-vvset vsetsource 0 0.70
+bvset vsetsource 0 v = 0.80 * min(1, v(vdd) / {vdd})
 rvset vsetsource vset 10k
-vvth vthsource 0 0.61
+bvth vthsource 0 v = 0.71 * min(1, v(vdd) / {vdd})
 rvth vthsource vth 10k
-* ibias, the trim level and the load supply follow the supply, ramped or not
 bibias 0 ibias i = 10u * min(1, v(vdd) / {vdd})
 ribias ibias 0 1meg
 

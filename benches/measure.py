@@ -14,8 +14,8 @@ class MeasureError(Exception):
 
 # ngspice wrdata files
 
-def read_wrdata(path, names, scale="time"):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, scale="time", end=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, reaching `end` if given."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -40,6 +40,8 @@ def read_wrdata(path, names, scale="time"):
     axis = table[:, 0]
     if np.any(np.diff(axis) < 0):
         raise MeasureError(f"{path}: {scale} is not monotonic")
+    if end is not None and axis[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"{path}: record ends at {axis[-1]:g}, before {end:g}")
     columns = {scale: axis}
     for name in names:
         columns[name] = table[:, header.index(name)]
@@ -121,10 +123,28 @@ def bit_errors(decisions, expected):
     return sum(int(got != want) for got, want in zip(decisions, expected))
 
 
-def drift_db(stamps, amplitude, start, stop, average=1e-6):
-    """Output level change across a run of zeros, from its first to its last microsecond."""
-    early = window_mean(stamps, amplitude, start, start + average)
-    late = window_mean(stamps, amplitude, stop - average, stop)
+def whole_periods_after(stamps, values, edge_end, count=3, period=1 / CARRIER_HZ):
+    """Mean over the first `count` carrier periods that start after an edge has ended."""
+    chosen = np.flatnonzero(stamps - period >= edge_end - 1e-12)[:count]
+    if chosen.size < count:
+        raise MeasureError(f"fewer than {count} whole periods after {edge_end:g} s")
+    return float(np.mean(values[chosen]))
+
+
+def whole_periods_before(stamps, values, edge_start, count=3):
+    """Mean over the last `count` carrier periods that end before an edge starts."""
+    chosen = np.flatnonzero(stamps <= edge_start + 1e-12)[-count:]
+    if chosen.size < count:
+        raise MeasureError(f"fewer than {count} whole periods before {edge_start:g} s")
+    return float(np.mean(values[chosen]))
+
+
+def drift_db(stamps, amplitude, start, stop, count=3):
+    """Output level change across a run of zeros, from its first to its last whole periods."""
+    if stop <= start:
+        raise MeasureError("the run of zeros must end after it starts")
+    early = whole_periods_after(stamps, amplitude, start, count)
+    late = whole_periods_before(stamps, amplitude, stop, count)
     return abs(float(level_db(late, early)))
 
 
@@ -222,3 +242,30 @@ def detector_law_error(time, output, reference, amplitude, start, stop):
     mean = np.trapezoid(np.asarray(output)[chosen] - reference, time[chosen])
     mean /= time[chosen][-1] - time[chosen][0]
     return float(mean / (2 * amplitude / math.pi) - 1)
+
+
+# Gain range
+
+def gain_range_db(control, gain_db, steepness=2.0, allowance_db=1.0):
+    """Gain between the two ends of a control sweep, refusing any step steeper than the mean law allows."""
+    control = np.asarray(control, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if control.size < 3 or control.size != gain_db.size:
+        raise MeasureError("need at least three sweep points of control and gain")
+    if not np.all(np.isfinite(gain_db)):
+        raise MeasureError("gain is not finite at some sweep point")
+    span = control[-1] - control[0]
+    if span == 0:
+        raise MeasureError("the control did not move between the sweep ends")
+    span_db = gain_db[-1] - gain_db[0]
+    nominal = abs(span_db / span)
+    for index in range(1, control.size):
+        step_db = abs(gain_db[index] - gain_db[index - 1])
+        limit = steepness * nominal * abs(control[index] - control[index - 1]) + allowance_db
+        if step_db > limit:
+            raise MeasureError(
+                f"gain moves {step_db:.1f} dB between sweep points {index - 1} and {index}, "
+                f"steeper than {steepness:g} times the mean law"
+            )
+    return abs(float(span_db))
+

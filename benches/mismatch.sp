@@ -3,9 +3,9 @@
 .param fc=10meg
 
 vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 0.55
+vcmsrc vcmsrc 0 0.65
 rcm vcmsrc vcm 10k
-vsetsrc vsetsrc 0 0.70
+vsetsrc vsetsrc 0 0.80
 rset vsetsrc vset 10k
 ibpk vdd ibpk dc 5u
 iblim vdd iblim dc 5u
@@ -21,7 +21,7 @@ rsp sp cp 500
 rsn sn cn 500
 xcpl cp cn inp inn vcm 0 coupling
 xpk inp inn vcm vpk vpk ibpk vdd 0 peakdet
-.ic v(vpk)=0.55
+.ic v(vpk)=0.65
 
 vst vst 0 0.66
 xlim vpk vset vst vref trim0 trim1 trim2 iptat iblim la1 lb1 la2 lb2 vdd 0 limgm

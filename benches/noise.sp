@@ -3,8 +3,8 @@
 .include spice/vga.spice
 
 vsup vdd 0 {vdd}
-vvcm vcm 0 0.55
-vvset vset 0 0.70
+vvcm vcm 0 0.65
+vvset vset 0 0.80
 iptat 0 iptat 1u
 iib1 0 ib1 5u
 iib2 0 ib2 5u

@@ -13,12 +13,18 @@ WORD = 0xB0B9
 PREAMBLE_END = 21e-6
 BIT_TIME = 4e-6
 LATENCY = 1.0e-6
-ZEROS = (37e-6, 53e-6)
-STEP_TIME = 15e-6
+# last one ends with its edge at 37.00 to 37.02 us, the zeros end at 53.00 us
+LAST_ONE_END = 37e-6
+ZEROS = (37.02e-6, 53e-6)
+RISE_STEP = 15e-6
+RELEASE_STEP = 20e-6
+STILL_DB_PER_US = 0.005
+OVERSHOOT_FIRST_DB = 3.0
 RAMP_END = 1e-6
 QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 IBIAS = 10e-6
+STOP = {"regulation": 26e-6, "bits": 86e-6, "rise": 50e-6, "release": 60e-6, "startup": 22e-6}
 DETECTOR_WINDOW = (15e-6, 20e-6)
 
 
@@ -58,27 +64,34 @@ def output_levels(data):
 
 
 def regulation(folder):
-    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"])
+    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=STOP["regulation"])
     stamps, amplitude, level = output_levels(data)
     stop = stamps[-1]
 
-    # A level still moving means the preset, not the loop, set it
+    # Still moving means the loop has not finished, however slowly it creeps
     slope = measure.fitted_slope(stamps, level, stop - 6e-6, stop) * 1e-6
-    if abs(slope) > 0.02:
-        raise MeasureError(f"output still moving at {slope:.3f} dB/us at the end")
+    if abs(slope) > STILL_DB_PER_US:
+        raise MeasureError(f"output still moving at {slope:.4f} dB/us at the end")
     settled = measure.window_mean(stamps, amplitude, stop - 3e-6, stop)
-    return {"error_db": measure.regulation_error_db(settled), "level_db": float(measure.level_db(settled))}
+    settled_db = float(measure.level_db(settled))
+
+    # The attack from above must have set the level, not a slow release from below
+    highest = float(np.max(level[stamps <= stop - 6e-6]))
+    if highest < settled_db + OVERSHOOT_FIRST_DB:
+        raise MeasureError(f"level stood at most {highest - settled_db:.2f} dB above its final value")
+    return {"error_db": measure.regulation_error_db(settled), "level_db": settled_db}
 
 
 def bits(folder):
-    data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)", "i(vsup)"])
+    data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)", "i(vsup)"], end=STOP["bits"])
     threshold = 0.5 * supply()
     expected = measure.word_bits(WORD)
     decisions = measure.bit_decisions(
         data["time"], data["v(data)"], PREAMBLE_END, BIT_TIME, len(expected), LATENCY, threshold
     )
     stamps, amplitude, _ = output_levels(data)
-    drift = measure.drift_db(stamps, amplitude, ZEROS[0] + 1e-6, ZEROS[1])
+    drift = attempt(lambda: measure.drift_db(stamps, amplitude, *ZEROS))
+    one_zero = attempt(lambda: one_zero_db(stamps, amplitude))
     word = (data["time"] >= PREAMBLE_END) & (data["time"] <= PREAMBLE_END + len(expected) * BIT_TIME)
     supply_current = -np.trapezoid(data["i(vsup)"][word], data["time"][word])
     supply_current /= data["time"][word][-1] - data["time"][word][0]
@@ -86,31 +99,48 @@ def bits(folder):
         "errors": measure.bit_errors(decisions, expected),
         "power_mw": (supply_current + IBIAS) * supply() * 1e3,
         "drift_db": drift,
+        "one_zero_db": one_zero,
         "decisions": "".join(str(bit) for bit in decisions),
     }
 
 
+def one_zero_db(stamps, amplitude):
+    """Output ratio of the last one to the first zero of the run, across one edge."""
+    one = measure.whole_periods_before(stamps, amplitude, LAST_ONE_END)
+    zero = measure.whole_periods_after(stamps, amplitude, ZEROS[0])
+    return float(measure.level_db(one, zero))
+
+
+def acquired(stamps, level, step_time):
+    """Refuse a step taken before the loop has brought the output inside +/-1 dB."""
+    before = measure.window_mean(stamps, np.abs(level), step_time - 2e-6, step_time)
+    if before > 1.0:
+        raise MeasureError(f"output {before:.2f} dB from the setpoint before the step")
+
+
 def rise(folder):
-    data = measure.read_wrdata(folder / "rise.dat", ["v(outp)", "v(outn)"])
+    data = measure.read_wrdata(folder / "rise.dat", ["v(outp)", "v(outn)"], end=STOP["rise"])
     stamps, _, level = output_levels(data)
+    acquired(stamps, level, RISE_STEP)
 
     # The CGA stays linear below +6 dB and LimGm clips above about +4 dB
     return {
-        "settle_us": attempt(lambda: measure.settle_time(stamps, level, 1.0, STEP_TIME) * 1e6),
-        "undershoot_db": attempt(lambda: measure.undershoot_db(stamps, level, STEP_TIME)),
-        "attack_db_per_us": attempt(lambda: measure.slew_between(stamps, level, 5.5, 4.0, STEP_TIME) * 1e-6),
+        "settle_us": attempt(lambda: measure.settle_time(stamps, level, 1.0, RISE_STEP) * 1e6),
+        "undershoot_db": attempt(lambda: measure.undershoot_db(stamps, level, RISE_STEP)),
+        "attack_db_per_us": attempt(lambda: measure.slew_between(stamps, level, 5.5, 4.0, RISE_STEP) * 1e-6),
     }
 
 
 def release(folder):
-    data = measure.read_wrdata(folder / "release.dat", ["v(outp)", "v(outn)"])
+    data = measure.read_wrdata(folder / "release.dat", ["v(outp)", "v(outn)"], end=STOP["release"])
     stamps, _, level = output_levels(data)
-    rate = measure.fitted_slope(stamps, level, STEP_TIME + 5e-6, STEP_TIME + 40e-6) * 1e-6
+    acquired(stamps, level, RELEASE_STEP)
+    rate = measure.fitted_slope(stamps, level, RELEASE_STEP + 5e-6, RELEASE_STEP + 40e-6) * 1e-6
     return {"rate_db_per_us": rate}
 
 
 def startup(folder):
-    data = measure.read_wrdata(folder / "startup.dat", ["v(outp)", "v(outn)", "i(vsup)"])
+    data = measure.read_wrdata(folder / "startup.dat", ["v(outp)", "v(outn)", "i(vsup)"], end=STOP["startup"])
     time = data["time"]
     quiet = time <= QUIET_END
     stamps, current = time[quiet], -data["i(vsup)"][quiet]
@@ -137,6 +167,11 @@ def stability(folder):
             "peakdet_conduction_pm_deg": conduction, "peakdet_slew_pm_deg": slew}
 
 
+def vga(folder):
+    data = measure.read_wrdata(folder / "vga.dat", ["vstate", "gain"], scale="index")
+    return {"range_db": measure.gain_range_db(data["vstate"], data["gain"])}
+
+
 def askdet(folder):
     names = ["v(vf_one)", "v(vcm_one)", "v(vf_step)", "v(vcm_step)"]
     data = measure.read_wrdata(folder / "askdet.dat", names)
@@ -160,6 +195,7 @@ BENCHES = {
     "release": release,
     "startup": startup,
     "stability": stability,
+    "vga": vga,
     "askdet": askdet,
 }
 

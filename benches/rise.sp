@@ -1,11 +1,9 @@
-* rise: regulated at from_mv, then a 20 dB rising step at 15 us
+* rise: acquired at from_mv from the maximum-gain clamp, then a 20 dB rising step at 15 us
 .include benches/fixture.spice
-.include benches/preset.spice
 .param from_mv = 5
 
 vsup vdd 0 {vdd}
 venv env 0 pwl(0 {from_mv * 1e-3} 15u {from_mv * 1e-3} 15.02u {from_mv * 10e-3} 60u {from_mv * 10e-3})
-.ic v(xdut.vst) = {vst_for(20 * log10(150 / from_mv) + 6)}
 
 .control
 set num_threads=1

@@ -3,8 +3,8 @@
 .include spice/vga.spice
 
 vsup vdd 0 {vdd}
-vvcm vcm 0 0.55
-vvset vset 0 0.70
+vvcm vcm 0 0.65
+vvset vset 0 0.80
 iptat 0 iptat 1u
 iib1 0 ib1 5u
 iib2 0 ib2 5u
@@ -46,10 +46,11 @@ while const.index < 25
   let const.index = const.index + 1
 end
 setplot const
-print vstate gain
-let range = vecmax(gain) - vecmin(gain)
+set wr_vecnames
+let index = vector(25)
+setscale index
+wrdata vga.dat vstate gain
 let top = vecmax(gain)
-echo "range_db = $&range"
 echo "max_gain_db = $&top"
 .endc
 .end

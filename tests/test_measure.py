@@ -118,12 +118,46 @@ def test_bit_outside_record_fails():
         measure.bit_decisions(time, data, 20e-6, 4e-6, 16, 0, 0.6)
 
 
+def test_bit_decisions_need_the_latency():
+    bits = measure.word_bits(0xB0B9)
+    time, data = _data_wave(bits, latency=2.5e-6)
+    got = measure.bit_decisions(time, data, 20e-6, 4e-6, 16, 2.5e-6, 0.6)
+    assert measure.bit_errors(got, bits) == 0
+    ignored = measure.bit_decisions(time, data, 20e-6, 4e-6, 16, 0, 0.6)
+    assert measure.bit_errors(ignored, bits) > 0
+
+
 def test_drift_both_directions():
-    stamps = np.linspace(0, 16e-6, 161)
+    stamps = np.arange(1, 161) * 0.1e-6
     rising = 0.0375 * 10 ** (0.05 * stamps / 1e-6 / 20)
     falling = 0.0375 * 10 ** (-0.05 * stamps / 1e-6 / 20)
-    assert measure.drift_db(stamps, rising, 0, 16e-6) == pytest.approx(0.75, abs=0.02)
-    assert measure.drift_db(stamps, falling, 0, 16e-6) == pytest.approx(0.75, abs=0.02)
+    # first three whole periods after 0 end at 0.1 to 0.3 us, last three before 16 us at 15.8 to 16.0 us
+    assert measure.drift_db(stamps, rising, 0, 16e-6) == pytest.approx(0.785, abs=0.005)
+    assert measure.drift_db(stamps, falling, 0, 16e-6) == pytest.approx(0.785, abs=0.005)
+
+
+def test_drift_needs_whole_periods():
+    stamps = np.arange(1, 11) * 0.1e-6
+    with pytest.raises(MeasureError):
+        measure.drift_db(stamps, 0.0375 + 0 * stamps, 0.85e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.drift_db(stamps, 0.0375 + 0 * stamps, 0.8e-6, 0.2e-6)
+
+
+def test_gain_range_known_and_refusals():
+    control = np.linspace(0.5, 0.8, 13)
+    assert measure.gain_range_db(control, 200 * (control - 0.5)) == pytest.approx(60.0)
+    assert measure.gain_range_db(control[::-1], 200 * (control[::-1] - 0.5)) == pytest.approx(60.0)
+    kinked = 200 * (control - 0.5)
+    kinked[6:] += 30
+    with pytest.raises(MeasureError):
+        measure.gain_range_db(control, kinked)
+    with pytest.raises(MeasureError):
+        measure.gain_range_db(control[:2], kinked[:2])
+    broken = 200 * (control - 0.5)
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.gain_range_db(control, broken)
 
 
 # Loop dynamics

@@ -11,7 +11,7 @@ from measure import MeasureError  # noqa: E402
 
 
 def write_output(folder, name, amplitude_of_t, stop, extra=None):
-    time = np.arange(0, stop, 2e-9)
+    time = np.arange(0, stop + 1e-9, 2e-9)
     differential = amplitude_of_t(time) * np.sin(2 * np.pi * 10e6 * time)
     columns = {"v(outp)": 0.8 + differential / 2, "v(outn)": 0.8 - differential / 2}
     columns.update(extra(time) if extra else {})
@@ -20,18 +20,45 @@ def write_output(folder, name, amplitude_of_t, stop, extra=None):
     np.savetxt(folder / name, table, header=header, comments=" ")
 
 
+def acquisition(final_db, stop=26e-6, start_db=8.0, rate_db_per_us=4.0):
+    """Level falling from start_db at the attack rate and then standing at final_db."""
+    def amplitude(t):
+        level = np.maximum(start_db - rate_db_per_us * t / 1e-6, final_db)
+        return 0.150 * 10 ** (level / 20)
+    return amplitude
+
+
 def test_regulation_reads_level_both_signs(tmp_path):
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** (1.2 / 20) + 0 * t, 20e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(1.2), 26e-6)
     figures = post.regulation(tmp_path)
     assert figures["error_db"] == pytest.approx(1.2, abs=0.02)
     assert figures["level_db"] == pytest.approx(1.2, abs=0.02)
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** (-1.2 / 20) + 0 * t, 20e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(-1.2), 26e-6)
     assert post.regulation(tmp_path)["level_db"] == pytest.approx(-1.2, abs=0.02)
 
 
 def test_regulation_refuses_a_moving_level(tmp_path):
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** (0.05 * t / 1e-6 / 20), 20e-6)
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), 26e-6)
     with pytest.raises(MeasureError):
+        post.regulation(tmp_path)
+
+
+def test_regulation_refuses_a_slow_creep_from_below(tmp_path):
+    # the first cut's slow_hot case: -1.75 dB climbing at 0.009 dB/us
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), 26e-6)
+    with pytest.raises(MeasureError, match="still moving"):
+        post.regulation(tmp_path)
+
+
+def test_regulation_refuses_a_level_that_never_stood_above(tmp_path):
+    write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), 26e-6)
+    with pytest.raises(MeasureError, match="above its final value"):
+        post.regulation(tmp_path)
+
+
+def test_regulation_refuses_a_short_record(tmp_path):
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), 20e-6)
+    with pytest.raises(MeasureError, match="record ends"):
         post.regulation(tmp_path)
 
 
@@ -41,9 +68,19 @@ def test_missing_waveform_fails(tmp_path):
 
 
 def test_release_rate_from_ramp(tmp_path):
-    level = lambda t: np.where(t < 15e-6, 0.150, 0.015 * 10 ** (0.043 * (t - 15e-6) / 1e-6 / 20))
-    write_output(tmp_path, "release.dat", level, 56e-6)
+    level = lambda t: np.where(t < 20e-6, 0.150, 0.015 * 10 ** (0.043 * (t - 20e-6) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, 60e-6)
     assert post.release(tmp_path)["rate_db_per_us"] == pytest.approx(0.043, rel=0.05)
+    level = lambda t: np.where(t < 20e-6, 0.150, 0.015 * 10 ** (0.060 * (t - 20e-6) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, 60e-6)
+    assert post.release(tmp_path)["rate_db_per_us"] == pytest.approx(0.060, rel=0.05)
+
+
+def test_release_refuses_a_step_before_acquisition(tmp_path):
+    level = lambda t: np.where(t < 20e-6, 0.150 * 10 ** (3 / 20), 0.015 * 10 ** (0.043 * (t - 20e-6) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, 60e-6)
+    with pytest.raises(MeasureError, match="before the step"):
+        post.release(tmp_path)
 
 
 def test_bits_need_the_supply(tmp_path, monkeypatch):
@@ -102,3 +139,125 @@ def test_worst_takes_either_order_and_passes_errors_on():
     assert post.worst([60.0, 40.0], min) == 40.0
     error = MeasureError("no crossing")
     assert post.worst([60.0, error], min) is error
+
+
+def test_rise_refuses_a_step_before_acquisition(tmp_path):
+    level = lambda t: 0.150 * 10 ** (np.where(t < 15e-6, -4.0, np.maximum(16 - 4 * (t - 15e-6) / 1e-6, 0)) / 20)
+    write_output(tmp_path, "rise.dat", level, 50e-6)
+    with pytest.raises(MeasureError, match="before the step"):
+        post.rise(tmp_path)
+
+
+def zero_run(drift_db_per_us=0.0, one_zero_db=12.0, early_drop_db=0.0):
+    """Ones until 37 us, zeros from 37.02 to 53 us, ones after."""
+    def amplitude(t):
+        zero_level = -one_zero_db + drift_db_per_us * (t - 37.02e-6) / 1e-6
+        zero_level = zero_level - early_drop_db * (t > 37.5e-6)
+        level = np.where((t >= 37.0e-6) & (t < 53.0e-6), zero_level, 0.0)
+        return 0.150 * 10 ** (level / 20)
+    return amplitude
+
+
+@pytest.mark.parametrize("rate", [0.0625, -0.0625])
+def test_bits_drift_over_the_whole_run_of_zeros(tmp_path, monkeypatch, rate):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_output(tmp_path, "bits.dat", zero_run(rate), 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    figures = post.bits(tmp_path)
+    assert figures["drift_db"] == pytest.approx(0.975, abs=0.03)
+
+
+def test_bits_drift_sees_a_drop_early_in_the_zeros(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_output(tmp_path, "bits.dat", zero_run(early_drop_db=0.8), 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    assert post.bits(tmp_path)["drift_db"] == pytest.approx(0.8, abs=0.03)
+
+
+@pytest.mark.parametrize("ratio", [12.0, 8.0])
+def test_bits_one_to_zero_ratio(tmp_path, monkeypatch, ratio):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_output(tmp_path, "bits.dat", zero_run(one_zero_db=ratio), 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    assert post.bits(tmp_path)["one_zero_db"] == pytest.approx(ratio, abs=0.05)
+
+
+def write_startup(folder, current_of_t, gain_db, stop=22e-6):
+    probe = lambda t: np.where(t >= 16.02e-6, 0.02e-3 * 10 ** (gain_db / 20), 0.0)
+    write_output(folder, "startup.dat", probe, stop, lambda t: {"i(vsup)": -current_of_t(t)})
+
+
+def test_startup_settle_and_idle_gain(tmp_path):
+    current = lambda t: 500e-6 * (1 + 0.2 * np.exp(-(t - 1e-6) / 1e-6) * (t > 1e-6))
+    write_startup(tmp_path, current, 60.0)
+    figures = post.startup(tmp_path)
+    # 20% decaying to 2% takes ln(10) time constants
+    assert figures["settle_us"] == pytest.approx(np.log(10), abs=0.05)
+    assert figures["idle_gain_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_startup_late_step_is_seen(tmp_path):
+    current = lambda t: np.where(t < 4e-6, 300e-6, 500e-6)
+    write_startup(tmp_path, current, 57.0)
+    figures = post.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(3.0, abs=0.05)
+    assert figures["idle_gain_db"] == pytest.approx(57.0, abs=0.1)
+
+
+def test_startup_without_current_fails(tmp_path):
+    write_startup(tmp_path, lambda t: 0 * t, 60.0)
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def write_loop(folder, name, column, frequency, loop):
+    header = f"frequency {column}_re {column}_im"
+    table = np.column_stack([frequency, loop.real, loop.imag])
+    np.savetxt(folder / name, table, header=header, comments=" ")
+
+
+def single_pole_with_delay(frequency, gain, pole, delay):
+    s = 2j * np.pi * frequency
+    return gain / (1 + s / (2 * np.pi * pole)) * np.exp(-s * delay)
+
+
+@pytest.mark.parametrize("slow_delay, fast_delay", [(2e-9, 0.5e-9), (0.5e-9, 2e-9)])
+def test_stability_takes_the_worse_detector_margin(tmp_path, slow_delay, fast_delay):
+    frequency = np.logspace(3, 10, 701)
+    cga = single_pole_with_delay(frequency, 100, 1e5, 0)
+    write_loop(tmp_path, "stability_cga.dat", "cga", frequency, cga)
+    write_loop(tmp_path, "stability_conduction.dat", "pk", frequency, single_pole_with_delay(frequency, 100, 1e5, slow_delay))
+    write_loop(tmp_path, "stability_slew.dat", "pk", frequency, single_pole_with_delay(frequency, 100, 1e5, fast_delay))
+    figures = post.stability(tmp_path)
+    # unity crossing near 10 MHz, less 360 f delay for the slower of the two
+    crossing = 1e5 * np.sqrt(100 ** 2 - 1)
+    pole_margin = 180 - np.degrees(np.arctan(crossing / 1e5))
+    worse = pole_margin - 360 * crossing * max(slow_delay, fast_delay)
+    assert figures["cga_pm_deg"] == pytest.approx(pole_margin, abs=0.3)
+    assert figures["peakdet_pm_deg"] == pytest.approx(worse, abs=1.0)
+
+
+def test_stability_missing_file_leaves_that_figure_unmeasured(tmp_path):
+    frequency = np.logspace(3, 10, 701)
+    write_loop(tmp_path, "stability_cga.dat", "cga", frequency, single_pole_with_delay(frequency, 100, 1e5, 0))
+    figures = post.stability(tmp_path)
+    assert figures["cga_pm_deg"] == pytest.approx(90.57, abs=0.3)
+    assert isinstance(figures["peakdet_pm_deg"], MeasureError)
+
+
+def write_vga(folder, control, gain):
+    table = np.column_stack([np.arange(control.size), control, np.arange(control.size), gain])
+    np.savetxt(folder / "vga.dat", table, header="index vstate index gain", comments=" ")
+
+
+def test_vga_range_between_the_clamps(tmp_path):
+    control = np.concatenate([np.full(5, 0.55), np.linspace(0.55, 0.75, 15), np.full(5, 0.75)])
+    gain = -2 + 300 * (control - 0.55)
+    write_vga(tmp_path, control, gain)
+    assert post.vga(tmp_path)["range_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_vga_range_refuses_a_chain_cut_off_at_one_end(tmp_path):
+    control = np.concatenate([np.full(5, 0.55), np.linspace(0.55, 0.75, 15), np.full(5, 0.75)])
+    gain = -2 + 300 * (control - 0.55)
+    gain[0] = -78.0
+    write_vga(tmp_path, control, gain)
+    with pytest.raises(MeasureError, match="steeper"):
+        post.vga(tmp_path)

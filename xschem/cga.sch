@@ -43,7 +43,7 @@ C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vss}
 T {8 x replica tail} 840 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=or1}
-C {lab_pin.sym} 980 0 0 0 {name=l18 lab=g1}
+C {lab_pin.sym} 980 0 0 0 {name=l18 lab=rl}
 C {lab_pin.sym} 1020 30 0 0 {name=l19 lab=rtail}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
 T {replica: one finger of M1} 1040 45 0 0 0.2 0.2 {}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 980 200 0 0 {name=l38 lab=loopi}
 C {lab_pin.sym} 1020 230 0 0 {name=l39 lab=ns}
 C {lab_pin.sym} 1020 200 0 0 {name=l40 lab=vss}
 T {loop control device} 1040 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M25 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M25 l=1u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l41 lab=ns}
 C {lab_pin.sym} -20 400 0 0 {name=l42 lab=ib}
 C {lab_pin.sym} 20 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l44 lab=vss}
-T {8 uA cap: no high-current latch} 40 445 0 0 0.2 0.2 {}
+T {cap 14 + 3 uA, 1.5 x the 11 uA worst need} 40 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 180 400 0 0 {name=l46 lab=np}
@@ -137,12 +137,8 @@ C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R10 w=1e-6 l=14.4e-6 model=rppd body=vs
 C {lab_pin.sym} 800 570 0 0 {name=l75 lab=r3}
 C {lab_pin.sym} 800 630 0 0 {name=l76 lab=rl}
 T {same unit} 840 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 600 0 0 {name=R11 w=0.5e-6 l=6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l77 lab=rl}
-C {lab_pin.sym} 1000 630 0 0 {name=l78 lab=g1}
-T {level shift down to the replica gates} 1040 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R5 w=1e-6 l=13.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l79 lab=g1}
+C {lab_pin.sym} 0 770 0 0 {name=l79 lab=rl}
 C {lab_pin.sym} 0 830 0 0 {name=l80 lab=vb}
 T {test step: 0.91 unit, gain 4.4 sets 12 dB at 10 MHz} 40 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -155,40 +151,60 @@ C {sg13g2_pr/rhigh.sym} 400 800 0 0 {name=R6 w=0.5e-6 l=10.9e-6 model=rhigh body
 C {lab_pin.sym} 400 770 0 0 {name=l85 lab=vt}
 C {lab_pin.sym} 400 830 0 0 {name=l86 lab=vss}
 T {0.2 V: tail headroom} 440 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M15 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l87 lab=da}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l87 lab=da1}
 C {lab_pin.sym} 580 800 0 0 {name=l88 lab=ib}
 C {lab_pin.sym} 620 830 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l90 lab=vss}
-T {2 uA tail} 640 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M16 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 0 {name=l91 lab=db}
+T {1 uA a side} 640 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l91 lab=db1}
 C {lab_pin.sym} 780 800 0 0 {name=l92 lab=ib}
 C {lab_pin.sym} 820 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 820 800 0 0 {name=l94 lab=vss}
-T {2 uA tail} 840 845 0 0 0.2 0.2 {}
+T {1 uA a side} 840 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l200 lab=da2}
+C {lab_pin.sym} 580 1400 0 0 {name=l201 lab=ib}
+C {lab_pin.sym} 620 1430 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 620 1400 0 0 {name=l203 lab=vss}
+T {matches M15} 640 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=M30 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l204 lab=db2}
+C {lab_pin.sym} 780 1400 0 0 {name=l205 lab=ib}
+C {lab_pin.sym} 820 1430 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 820 1400 0 0 {name=l207 lab=vss}
+T {matches M16} 840 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 1400 0 0 {name=R12 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1370 0 0 {name=l208 lab=da1}
+C {lab_pin.sym} 1000 1430 0 0 {name=l209 lab=da2}
+T {degeneration: the 80 mV comparison stays linear at slow_hot} 1040 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1400 0 0 {name=R13 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1370 0 0 {name=l210 lab=db1}
+C {lab_pin.sym} 1200 1430 0 0 {name=l211 lab=db2}
+T {matches R12} 1240 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M17 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l95 lab=dl}
 C {lab_pin.sym} 980 800 0 0 {name=l96 lab=or2}
-C {lab_pin.sym} 1020 830 0 0 {name=l97 lab=da}
+C {lab_pin.sym} 1020 830 0 0 {name=l97 lab=da1}
 C {lab_pin.sym} 1020 800 0 0 {name=l98 lab=vss}
 T {replica output pair} 1040 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M18 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l99 lab=dout}
 C {lab_pin.sym} -20 1000 0 0 {name=l100 lab=or1}
-C {lab_pin.sym} 20 1030 0 0 {name=l101 lab=da}
+C {lab_pin.sym} 20 1030 0 0 {name=l101 lab=da2}
 C {lab_pin.sym} 20 1000 0 0 {name=l102 lab=vss}
 T {matches M17} 40 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M19 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l103 lab=dl}
 C {lab_pin.sym} 180 1000 0 0 {name=l104 lab=rl}
-C {lab_pin.sym} 220 1030 0 0 {name=l105 lab=db}
+C {lab_pin.sym} 220 1030 0 0 {name=l105 lab=db1}
 C {lab_pin.sym} 220 1000 0 0 {name=l106 lab=vss}
 T {reference pair} 240 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M20 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l107 lab=dout}
 C {lab_pin.sym} 380 1000 0 0 {name=l108 lab=rh}
-C {lab_pin.sym} 420 1030 0 0 {name=l109 lab=db}
+C {lab_pin.sym} 420 1030 0 0 {name=l109 lab=db2}
 C {lab_pin.sym} 420 1000 0 0 {name=l110 lab=vss}
 T {matches M19} 440 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=M21 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
