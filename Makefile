@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typical test signoff pending clean
+.PHONY: all netlists typical test signoff pending crossings clean
 
 all: netlists
 
@@ -32,6 +32,19 @@ test: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Block benches at the crossings the locked corners leave out, outside CI (make -j2 crossings)
+CROSSING_CORNERS := slow_cold_bcs fast_hot_low fast_hot_low_wcs fast_cold_wcs slow_hot_high_bcs
+BLOCK_BENCHES := peakdet limgm askdet comparator bias vga_stage cga stability vga
+CROSSING_LOGS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h '^row\|failed\|exited' $(CROSSING_LOGS) | tee build/crossings/rows.txt
+
+build/crossings/%.log: $(NETLISTS)
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossings/$* > $@ 2>&1 || echo "$*: run failed" >> $@
 
 pending:
 	@echo "signoff/pending:"

@@ -1,7 +1,7 @@
 Design review of the receiver plan
 ==================================
 
-The plan was reviewed before circuit work by reviewers who had not written it and who worked concrete cases through it by hand. A second reading of the plan added cases 10 to 13. Each row gives the failing case, its severity, the fix now in the design, and the bench or run that covers it. Rows marked *corners* are covered only once the slow and fast corners close. Rows marked *model* wait for the receiver model, which is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before circuit work by reviewers who had not written it, working concrete cases through it. A second reading of the plan added cases 10 to 13, and the review of the first cut added cases 14 to 39. Each row gives the failing case, its severity, the fix now in the design, and the bench or run that covers it. Rows marked *corners* are covered only once the slow and fast corners close. Rows marked *model* wait for the receiver model, which is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before circuit work by reviewers who had not written it an
    * - 9
      - All benches from power-up need about 140 CPU minutes before fits, mismatch and faults.
      - risks the CI time
-     - Only bits and startup start from power-up; the others preset vst. CPU time per bench is kept in the CPU table.
+     - Only bits and startup start from power-up. Regulation, rise and release start from the maximum-gain clamp that the operating point leaves, with no preset. CPU time per bench is kept in the CPU table.
      - ``doc/cpu_time.rst``
    * - 10
      - A noise shift of 1 to 2 dB at 0.5 mV keeps a fall from 5 to 0.5 mV out of the +/-1 dB band, while a noiseless fall figure passes.
@@ -65,8 +65,8 @@ The plan was reviewed before circuit work by reviewers who had not written it an
    * - 11
      - A regulation run preset at the expected gain can only release upward by about 0.6 dB in 15 us, so a loop that truly settles 2.5 dB high passes.
      - risks regulation and agreement
-     - vst is preset 6 dB above the gain the amplitude needs, so the fast attack sets the final level, and the measurement fails when the output is still moving by more than 0.02 dB/us at the end.
-     - ``regulation`` (error_db and its settling check)
+     - Each run starts from the maximum-gain clamp, so the attack sets the final level. The measurement refuses a run whose level never stood 3 dB above its final value, or which still moves by more than 0.005 dB/us over its last 6 us.
+     - ``regulation`` (error_db, its settling check and their tests)
    * - 12
      - A plain vst clamp that carries I_rel at the maximum-gain end still carries most of it 10 dB lower, slowing a fall from 5 to 0.5 mV past 600 us.
      - risks fall settling

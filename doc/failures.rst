@@ -36,6 +36,18 @@ Reference current mismatch of 47%
 Systematic offset of 11% in the loop amplifier
    M26 ran at a different current density from M21. Matching them removed the offset.
 
+Replica loop at its current cap at slow_hot
+   The cap was 8 + 3 uA while the replica needs 9.8 uA at tt and 11.0 uA at slow_hot, so the loop amplifier railed and the loop had no gain at DC. The cap is now 14 + 3 uA from the bias mirror, 1.5 times the worst need.
+
+Replica loop latched high once the cap was raised
+   With the larger cap the loop ran to its maximum current at slow_hot. The loop amplifier compares an 80 mV replica step with an 80 mV reference step on two undegenerated pairs, so each pair is far from balance and their different body bias gave a systematic offset of more than 5 mV, more than the replica can give beyond its target. Each pair now has split tails and a 100 um rhigh between its sources, which keeps the comparison linear.
+
+Reference pair in triode at slow_cold
+   A 65 mV rhigh level shift held the reference string 65 mV above the replica gates, so the reference pair's gates sat near 1 V and its drains at 0.6 V at 1.08 V, and the degenerated loop settled 6 mV (0.8 dB) short. The level shift is gone and the reference string now starts at the replica gate. The replica matches its reference within 0.1 mV at all four corners (cga testbench).
+
+Slow replica loop after the degeneration
+   The degenerated loop amplifier has about a third of the transconductance, so the loop came down from its current cap at power-up with a time constant near 2 us and the receiver's supply current took 5.3 us to settle at tt (startup testbench). The Miller capacitor is now a third of its size, which brings the start-up back to 1.6 us, and the replica loop's margin stays at 88 to 99 degrees over the corners.
+
 Peak detector
 -------------
 

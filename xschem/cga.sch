@@ -237,7 +237,7 @@ C {lab_pin.sym} 180 1200 0 0 {name=l128 lab=ib}
 C {lab_pin.sym} 220 1230 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l130 lab=vss}
 T {3 uA trickle: loop starts from power-up} 240 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C1 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C1 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 0 {name=l131 lab=dout}
 C {lab_pin.sym} 400 1230 0 0 {name=l132 lab=loopo}
-T {Miller: dominant pole of the replica loop} 440 1245 0 0 0.2 0.2 {}
+T {Miller: sets the replica loop start-up near 2 us} 440 1245 0 0 0.2 0.2 {}
