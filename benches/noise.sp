@@ -11,10 +11,8 @@ iib2 0 ib2 5u
 iib3 0 ib3 5u
 iib4 0 ib4 5u
 
-* vst pushed against the maximum-gain clamp
+* vpk held at vcm, so LimGm's release current holds vst at the maximum-gain clamp as in the receiver
 xlim vcm vset vst vref 0 0 vdd iptat ib3 ictl1a ictl1b ictl2a ictl2b vdd 0 limgm
-vpush push 0 1.2
-rpush push vst 10meg
 
 * source with its 500 ohm per side, chain, CGA and its loads
 vin sp sn dc 0 ac 1

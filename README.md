@@ -79,13 +79,13 @@ bash .ci/setup && make test
 | inp, inn | input | biased inside | IF input, 0.5 to 50 mV peak differential |
 | outp, outn | output | CGA output level | regulated IF, 150 mV peak differential |
 | data | output | CMOS | recovered bit, drives one sg13g2_inv_1 |
-| vcm | input | 0.55 V | reference level |
-| vset | input | vcm + 150 mV | setpoint |
-| vth | input | vcm + 60 mV | slicing threshold |
+| vcm | input | 0.65 V | reference level |
+| vset | input | vcm + 150 mV (0.80 V) | setpoint |
+| vth | input | vcm + 60 mV (0.71 V) | slicing threshold |
 | ibias | input | 10 uA into the pin | the only bias reference |
 | trim0, trim1, trim2 | input | CMOS, static | setpoint trim, nominal code 100 |
 
-We chose vcm = 0.55 V from thresholds measured at slow_cold (ss, 1.08 V, -40 C, hand-run ngspice on the kit's lv devices): an NMOS at 0.5 uA/um needs 0.36 V of gate-source voltage there, which leaves 0.19 V for a tail source under the reference pairs, while vpk at vcm + 300 mV still leaves about 0.2 V across the charging PMOS at 1.08 V.
+We chose vcm = 0.65 V. The first cut's 0.55 V left the peak detector's tail source 14 mV short of saturation at the negative input peak at slow_cold (ss, 1.08 V, -40 C), and every pair that compares against vcm, vset or vth must keep its tail and input devices saturated there with 50 mV to spare. The cost is at the top. While the CGA clips, vpk reaches vcm + 300 mV = 0.95 V, which LimGm's input stage must take at 1.08 V, and which leaves the peak detector's charging device only about 0.13 V, enough for the full attack because vpk then stands far above vset.
 
 ## Layout of the repository
 
@@ -95,5 +95,6 @@ We chose vcm = 0.55 V from thresholds measured at slow_cold (ss, 1.08 V, -40 C, 
 | spice/ | levels above the leaves (surga.spice, vga.spice, core.spice) and the estimated wire loads |
 | benches/ | one ngspice deck per testbench, the shared drive (fixture.spice) and the measurements (measure.py, post.py) |
 | signoff/ | the sign-off configuration, the limits copied from the lock, and the pending list |
+| crossings/ | extra corners for the block testbenches, run outside CI by `make -j2 crossings` |
 | doc/ | design review table, design failures, CPU time per bench |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
