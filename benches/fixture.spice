@@ -6,8 +6,12 @@
 xdut inp inn outp outn data vcm vset vth ibias trim0 trim1 trim2 vdd 0 surga
 
 * IF source, 500 ohm and 1 pF each side; v(env) is the peak differential amplitude
-bsp sp 0 v = 0.6 + 0.5 * v(env) * sin(2 * pi * 10e6 * time)
-bsn sn 0 v = 0.6 - 0.5 * v(env) * sin(2 * pi * 10e6 * time)
+bsp spt 0 v = 0.6 + 0.5 * v(env) * sin(2 * pi * 10e6 * time)
+bsn snt 0 v = 0.6 - 0.5 * v(env) * sin(2 * pi * 10e6 * time)
+
+* 1 V differential for .ac only, zero in the transient
+vacp spt sp dc 0 ac 0.5
+vacn snt sn dc 0 ac 0.5 180
 rsp sp inp 500
 rsn sn inn 500
 cinp inp 0 1p

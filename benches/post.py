@@ -11,6 +11,7 @@ from measure import MeasureError
 
 WORD = 0xB0B9
 PREAMBLE_END = 21e-6
+PREAMBLE_PERIODS = 10
 BIT_TIME = 4e-6
 LATENCY = 1.0e-6
 # last one ends with its edge at 37.00 to 37.02 us, the zeros end at 53.00 us
@@ -23,6 +24,7 @@ OVERSHOOT_FIRST_DB = 3.0
 RAMP_END = 1e-6
 QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
+REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
 STOP = {"regulation": 26e-6, "bits": 86e-6, "rise": 50e-6, "release": 60e-6, "startup": 22e-6}
 DETECTOR_WINDOW = (15e-6, 20e-6)
@@ -92,6 +94,8 @@ def bits(folder):
     stamps, amplitude, _ = output_levels(data)
     drift = attempt(lambda: measure.drift_db(stamps, amplitude, *ZEROS))
     one_zero = attempt(lambda: one_zero_db(stamps, amplitude))
+    preamble = attempt(lambda: float(measure.level_db(
+        measure.whole_periods_before(stamps, amplitude, PREAMBLE_END, PREAMBLE_PERIODS))))
     word = (data["time"] >= PREAMBLE_END) & (data["time"] <= PREAMBLE_END + len(expected) * BIT_TIME)
     supply_current = -np.trapezoid(data["i(vsup)"][word], data["time"][word])
     supply_current /= data["time"][word][-1] - data["time"][word][0]
@@ -100,6 +104,7 @@ def bits(folder):
         "power_mw": (supply_current + IBIAS) * supply() * 1e3,
         "drift_db": drift,
         "one_zero_db": one_zero,
+        "preamble_db": preamble,
         "decisions": "".join(str(bit) for bit in decisions),
     }
 
@@ -140,7 +145,8 @@ def release(folder):
 
 
 def startup(folder):
-    data = measure.read_wrdata(folder / "startup.dat", ["v(outp)", "v(outn)", "i(vsup)"], end=STOP["startup"])
+    names = ["v(outp)", "v(outn)", "i(vsup)", "replica_error"]
+    data = measure.read_wrdata(folder / "startup.dat", names, end=STOP["startup"])
     time = data["time"]
     quiet = time <= QUIET_END
     stamps, current = time[quiet], -data["i(vsup)"][quiet]
@@ -148,9 +154,22 @@ def startup(folder):
     if final <= 0:
         raise MeasureError("no supply current at the end of the quiet part")
     deviation_pct = 100 * (current / final - 1)
-    settle = measure.settle_time(stamps, deviation_pct, 2.0, RAMP_END)
+    supply_settle = measure.settle_time(stamps, deviation_pct, 2.0, RAMP_END)
+
+    # A steady current also comes from a stuck loop, so the CGA replica must reach its reference
+    replica_mv = 1e3 * data["replica_error"][quiet]
+    replica_settle = measure.settle_time(stamps, replica_mv, REPLICA_TOLERANCE_MV, RAMP_END)
+
     output = measure.settled_amplitude(time, data["v(outp)"] - data["v(outn)"], time[-1] - 3e-6, time[-1])
-    return {"settle_us": settle * 1e6, "idle_gain_db": float(measure.level_db(output, IDLE_PROBE_V))}
+    idle_gain = float(measure.level_db(output, IDLE_PROBE_V))
+    clamp = measure.read_wrdata(folder / "startup_ac.dat", ["clamp_re", "clamp_im"], scale="frequency")
+    clamp_gain = float(measure.level_db(abs(clamp["clamp_re"][0] + 1j * clamp["clamp_im"][0]), 1.0))
+    return {
+        "settle_us": max(supply_settle, replica_settle) * 1e6,
+        "idle_gain_db": idle_gain,
+        "clamp_gain_db": clamp_gain,
+        "idle_gap_db": clamp_gain - idle_gain,
+    }
 
 
 def loop_margin_named(path, name):

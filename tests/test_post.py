@@ -148,6 +148,16 @@ def test_rise_refuses_a_step_before_acquisition(tmp_path):
         post.rise(tmp_path)
 
 
+@pytest.mark.parametrize("offset_db", [1.5, -1.5])
+def test_bits_preamble_level_keeps_its_sign(tmp_path, monkeypatch, offset_db):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    # Attack ends early, then the last microsecond of the preamble stands at offset_db
+    level = lambda t: np.where(t < 20e-6, 0.0, np.where(t < 21e-6, offset_db, 0.0))
+    amplitude = lambda t: 0.150 * 10 ** (level(t) / 20)
+    write_output(tmp_path, "bits.dat", amplitude, 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    assert post.bits(tmp_path)["preamble_db"] == pytest.approx(offset_db, abs=0.05)
+
+
 def zero_run(drift_db_per_us=0.0, one_zero_db=12.0, early_drop_db=0.0):
     """Ones until 37 us, zeros from 37.02 to 53 us, ones after."""
     def amplitude(t):
@@ -179,9 +189,14 @@ def test_bits_one_to_zero_ratio(tmp_path, monkeypatch, ratio):
     assert post.bits(tmp_path)["one_zero_db"] == pytest.approx(ratio, abs=0.05)
 
 
-def write_startup(folder, current_of_t, gain_db, stop=22e-6):
+def write_startup(folder, current_of_t, gain_db, stop=22e-6, replica_of_t=None, clamp_db=None):
     probe = lambda t: np.where(t >= 16.02e-6, 0.02e-3 * 10 ** (gain_db / 20), 0.0)
-    write_output(folder, "startup.dat", probe, stop, lambda t: {"i(vsup)": -current_of_t(t)})
+    replica = replica_of_t or (lambda t: np.where(t < 1.5e-6, 0.05, 0.0))
+    write_output(folder, "startup.dat", probe, stop, lambda t: {"i(vsup)": -current_of_t(t), "replica_error": replica(t)})
+    clamp = 10 ** ((gain_db if clamp_db is None else clamp_db) / 20)
+    frequency = np.array([10e6, 10.1e6])
+    table = np.column_stack([frequency, clamp * np.cos([0.3, 0.31]), clamp * np.sin([0.3, 0.31])])
+    np.savetxt(folder / "startup_ac.dat", table, header="frequency clamp_re clamp_im", comments=" ")
 
 
 def test_startup_settle_and_idle_gain(tmp_path):
@@ -191,6 +206,7 @@ def test_startup_settle_and_idle_gain(tmp_path):
     # 20% decaying to 2% takes ln(10) time constants
     assert figures["settle_us"] == pytest.approx(np.log(10), abs=0.05)
     assert figures["idle_gain_db"] == pytest.approx(60.0, abs=0.1)
+    assert figures["idle_gap_db"] == pytest.approx(0.0, abs=0.1)
 
 
 def test_startup_late_step_is_seen(tmp_path):
@@ -203,6 +219,33 @@ def test_startup_late_step_is_seen(tmp_path):
 
 def test_startup_without_current_fails(tmp_path):
     write_startup(tmp_path, lambda t: 0 * t, 60.0)
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_steady_current_from_a_stuck_loop_fails(tmp_path):
+    write_startup(tmp_path, lambda t: 500e-6 + 0 * t, 60.0, replica_of_t=lambda t: 0.005 + 0 * t)
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_waits_for_the_replica_loop(tmp_path):
+    replica = lambda t: np.where(t < 5e-6, -0.02, 0.0)
+    write_startup(tmp_path, lambda t: 500e-6 + 0 * t, 60.0, replica_of_t=replica)
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("idle, clamp", [(58.0, 61.0), (61.0, 58.0)])
+def test_startup_idle_gap_against_the_clamp(tmp_path, idle, clamp):
+    write_startup(tmp_path, lambda t: 500e-6 + 0 * t, idle, clamp_db=clamp)
+    figures = post.startup(tmp_path)
+    assert figures["clamp_gain_db"] == pytest.approx(clamp, abs=0.01)
+    assert figures["idle_gap_db"] == pytest.approx(clamp - idle, abs=0.1)
+
+
+def test_startup_without_the_clamp_run_fails(tmp_path):
+    write_startup(tmp_path, lambda t: 500e-6 + 0 * t, 60.0)
+    (tmp_path / "startup_ac.dat").unlink()
     with pytest.raises(MeasureError):
         post.startup(tmp_path)
 
