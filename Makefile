@@ -39,7 +39,7 @@ BLOCK_BENCHES := peakdet limgm askdet comparator bias vga_stage cga stability vg
 CROSSING_LOGS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_LOGS)
-	@grep -h '^row\|failed\|exited' $(CROSSING_LOGS) | tee build/crossings/rows.txt
+	$(PYTHON) crossings/report.py build/crossings doc/crossings.rst
 
 build/crossings/%.log: $(NETLISTS)
 	@mkdir -p build/crossings
