@@ -18,6 +18,18 @@ Bandwidth set by the next stage
 Gain collapse at slow_hot
    At x of 0.9 and above the gain fell to 1 dB, which would latch the gain loop. The narrow PMOS sources needed about 1 V of source-gate voltage, so their reference fell to 0.1 V and starved the load diodes. The sources are now twice as wide.
 
+Maximum gain from a difference of large currents
+   At maximum gain the load diode carried what was left of 37.9 uA from the PMOS source after 35.2 uA went to the pair, so a 1% mirror error moved the gain by about 0.6 dB and the stage's top gain ran from 24.9 dB at tt to 29.8 dB at slow_cold, where the bandwidth fell to 23 MHz. The PMOS sources now give 15/4 of a copy of ictla, 94% of the pair current, and a small PMOS trim supplies the rest. A loop compares copies of both diode currents with ictlb/2 plus a 3.75 uA floor and sets the trim, so the diode current no longer depends on the large mirrors. The top gain reads 24.2 to 26.1 dB and the bandwidth 37 to 45 MHz over the four corners (vga_stage runs at tt, slow_cold, slow_hot and fast_cold). The loop's phase margin, read by breaking it at the trim gates, is 63 to 98 degrees at both ends of x and all four corners.
+
+Input pair and tail in triode at slow_hot
+   With the load loop in place the pair showed 0.10 V across it against a saturation voltage of 0.15 V at slow_hot, and the tail 0.14 V against 0.17 V, which lowered the pair's gm and raised the noise. The tail and the cascode are now twice as wide and the cascode gate sits lower above vb. A higher cascode gate helps slow_hot but puts the cascode into triode at fast_cold, where the output level at maximum gain is only 0.50 V.
+
+First stage noise at slow_hot
+   The first stage reads 9.5 nV/rtHz at slow_hot against 8, and 8.0 at tt. At 105 C the pair's own thermal noise at 39 uA a side is about 5.4 nV/rtHz, and the PMOS sources, the trim and the coupling resistors add the rest. Longer PMOS sources gave 9.46, the wider stack 9.06 with a cascode gate that failed at fast_cold, and the final sizing 9.48. More pair current is the remaining lever, but both stages share this cell and the second stage's budget is 100 uA, so a first stage of its own would be needed.
+
+Compression of a one at 50 mV
+   Both stages' pairs work in weak inversion at every gain, so a 50 mV peak differential input is compressed by the pair's tanh law by 0.7 dB (slow_hot) to 1.7 dB (slow_cold) per stage whatever its current, while the zero at 12.5 mV is not. The one-to-zero ratio at the output falls to about 10.3 dB at tt. This is not fixed yet. A constant-current degenerated input pair with current steering for the gain, or a gain law that takes the first stage down first, would be needed.
+
 CGA
 ---
 
