@@ -77,3 +77,133 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - risks every strong-signal case
      - The bias bench ramps the supply in 1 us and in 1 ms and prints the PTAT current after each.
      - ``bias`` (iptat_fast_ua, iptat_slow_ua)
+   * - 14
+     - I_rel came from one 0.15 um PMOS, whose narrow-width threshold term moved the release from 0.018 dB/us at the slow corners to 0.116 dB/us at fast_cold.
+     - blocks release, zero_drift, fall figures
+     - I_att and I_rel are whole counts of one unit device at least 1 um wide, taken from the PTAT source.
+     - ``limgm`` (att_db_per_us, rel_db_per_us at every corner), ``release`` at every corner
+   * - 15
+     - At slow_cold the attack of 2.1 dB/us left the output clipped until 22 us, so the first zero of the word read as a one.
+     - blocks bits, function
+     - Attack at least 3.5 dB/us at the slowest corner and at most the hold-limited rate at the fastest.
+     - ``bits`` and ``function`` at 50 mV at every corner, ``attack``, ``preamble_level`` (bits.preamble_db)
+   * - 16
+     - The first VGA stage compresses a one at 50 mV, so ones and zeros sit 7.8 to 9.4 dB apart instead of 12 dB.
+     - risks bits at fast and slow corners
+     - Not fixed yet. Both stages' pairs work in weak inversion at every gain, so their tanh law compresses 50 mV by 0.7 to 1.7 dB each. The ratio is printed and has its own row.
+     - ``one_zero_ratio`` (bits.one_zero_db); open in ``signoff/pending``
+   * - 17
+     - vcm of 0.55 V left the peak detector's tail and LimGm's input device short of saturation at slow_cold.
+     - risks peak_error, mismatch
+     - vcm is 0.65 V, vset 0.80 V and vth 0.71 V, and every comparing pair keeps 50 mV of saturation margin at slow_cold.
+     - ``limgm`` (sat_margin_mv), ``peakdet`` at slow_cold, ``mismatch``, the crossings
+   * - 18
+     - The peak detector's reference degeneration was trimmed at tt to hide an offset, and its catch level came from a separate stack.
+     - blocks regulation, peak_error
+     - Reference degeneration from two of the input's resistor segments, reference pairs that replicate the input half-pairs, a replica catch level and a replica of the bleed.
+     - ``peakdet`` (peak_error_pct, offset_mv) and ``regulation`` at every corner
+   * - 19
+     - The ASK detector's input drains followed vdd through the on-switch, so detector_law read -47.5% at slow_hot.
+     - blocks detector_law, bits
+     - Gm1 linearised with gm R1 of at least 5, headroom that does not follow vdd, and a replica of exactly four R1 units.
+     - ``askdet`` (law_error_pct, offset_mv) at every corner, ``bits``
+   * - 20
+     - The CGA's replica current cap (8 + 3 uA) was below the 11 uA that the replica needs at slow_hot, so its loop railed.
+     - blocks cga_stability, cga_gain
+     - The cap is a copy of the bias current with 1.5 times the worst need (14 + 3 uA), and the loop amplifier's pairs are degenerated.
+     - ``cga`` (gain_db_10mhz) and ``stability`` (cga_pm_deg) at every corner
+   * - 21
+     - The CGA's common-mode ramp at power-up reached the detector, so LimGm attacked and the receiver woke 3 dB under the maximum-gain clamp.
+     - risks bits at 0.5 mV
+     - A start-up timer in the peak detector holds the attack off until the bias is good, ending at most 5 us after the ramp.
+     - ``idle_gain`` (startup.idle_gap_db, the gain at the clamp from the operating point against the gain read after the ramp) at every corner
+   * - 22
+     - The vref follower had 34 kohm of output resistance, more than Rz.
+     - risks t_k, zero_drift, loop zero
+     - vref below Rz / 10 (2.8 kohm).
+     - ``limgm`` (vref_ohm), ``bits`` (drift_db)
+   * - 23
+     - The VGA's maximum gain rested on 2.7 uA left from 37.9 uA less 35.2 uA, so it ran from 48.1 to 58.7 dB over the corners.
+     - risks regulation at 0.5 mV, vga_bandwidth
+     - A loop sets each stage's load diode current from copies of the diode currents against ictlb/2 plus a fixed floor, and the large PMOS sources give only 94% of the pair current.
+     - ``vga_stage`` (gain_db_x0.97, bw_mhz_xmax) at every corner, ``vga_range``, ``regulation`` at 0.5 mV
+   * - 24
+     - At tt and 0.5 mV the output crept from 168.7 to 159 mV between 20 and 84 us.
+     - risks regulation, agreement
+     - A regulation run with vref saved showed vref moving from 0.802 to 0.823 V while LimGm's current flowed through the 34 kohm follower, which is finding 22. vref is now stiff.
+     - ``limgm`` (vref_ohm), ``regulation`` and its stillness check
+   * - 25
+     - MRS, MBL and MRI were longer than 10 um, and four load devices were single fingers wider than 10 um.
+     - risks every figure of those cells
+     - Every device is fingered or put in series inside the model's range.
+     - a read of the leaf netlists
+   * - 26
+     - The regulation preset came from tt, and at slow_hot the level never stood above its final value, so the figure was the preset's.
+     - blocks honest regulation figures
+     - No preset. Each run starts from the maximum-gain clamp, is refused unless the level first stood 3 dB above its final value, and must move less than 0.005 dB/us over its last 6 us.
+     - ``regulation`` and its tests (a slow creep from below, a level that never stood above, a short record)
+   * - 27
+     - The PTAT generator started with its start-up device disabled, and the startup figure read a stuck CGA loop as settled.
+     - risks every strong-signal case
+     - The bias testbench starts from the zero-current state with a slow ramp. The startup figure waits for the CGA replica to reach its reference within 1 mV, and a replica that never does fails the run.
+     - ``bias`` with the planted fault ``ptat_startup_open``, ``startup`` and its tests
+   * - 28
+     - vga_range was max minus min over the sweep, so a chain that cut off at one end read 137 dB.
+     - risks the gain-law model
+     - The range is read between the clamps, and a point steeper than twice the mean law plus 1 dB refuses the run.
+     - ``vga_range`` and its tests
+   * - 29
+     - zero_drift started 1 us into the zeros and averaged for 1 us, so 0.82 dB read 0.64 dB.
+     - under-reports drift
+     - The early and late levels come from the first and last three whole carrier periods of the run of zeros.
+     - ``zero_drift`` and its tests
+   * - 30
+     - The peak detector's ringing figure was clipped at zero.
+     - can pass a detector still rising
+     - The figure is printed raw.
+     - ``peak_ringing``
+   * - 31
+     - The latency test passed with the latency ignored, two posts had no tests, and a short record was judged as complete.
+     - risks every post-processed figure
+     - A 2.5 us latency case, tests for the startup and stability posts, and a check that every record reaches its deck's stop time.
+     - ``tests/test_measure.py``, ``tests/test_post.py``
+   * - 32
+     - The review table said that reviewers worked by hand, and README figures named no run.
+     - honest figures
+     - The table is corrected, and each README figure names the run that made it.
+     - this table and the README
+   * - 33
+     - numpy had no version floor, ibias's 1 Mohm went to ground in one testbench and to vdd in another, and the references stood at full value with vdd at 0.
+     - risks bias and power figures
+     - numpy 2.0 or later, ibias's 1 Mohm to ground everywhere, and references that ramp with the supply.
+     - ``benches/fixture.spice``, ``benches/bias.sp``, ``.ci/setup``
+   * - 34
+     - With every corner running to the end, the CI time grows past 30 minutes.
+     - risks the 30 minute aim
+     - CPU seconds per testbench and corner are kept, and the runs are cut to what their figures need.
+     - ``doc/cpu_time.rst``
+   * - 35
+     - One unit for both limits ties the attack window to the release window, so a spread of 2.1 would push the release out of its window.
+     - blocks release, zero_drift or bits at a slow corner
+     - N near 105, and the spread of k I_unit / (C1 + C2) over the corners and the gain positions at most 1.5, with the PTAT delta VGS at the control generator's inversion level.
+     - ``limgm`` (att_db_per_us, rel_db_per_us, s_gain) at every corner
+   * - 36
+     - A shorter hold or slower charging turns the peak into an average.
+     - blocks peak_error, risks mismatch
+     - Fast charging always, and the bleed's mean droop cancelled by a replica of the bleed in the reference branch.
+     - ``peak_error`` at every corner, ``mismatch``
+   * - 37
+     - The vcm rule checked the detector's tail but not LimGm's input device at vpk = vcm + 300 mV.
+     - risks attack and bits at 50 mV at slow_cold
+     - LimGm's input devices and tail are included in the 50 mV saturation margin at vpk of vcm, vset and vcm + 300 mV.
+     - ``limgm`` (sat_margin_mv) at slow_cold, ``bits`` at 50 mV, the crossings
+   * - 38
+     - A hold-off tied to bias start-up ended before the detector settled, leaving the gain 2.3 dB under the clamp.
+     - risks the idle-gain row, bits at 0.5 mV
+     - The peak detector's start-up timer ends at most 5 us after the ramp at the worst corner, and the idle gain is judged against the clamp.
+     - ``idle_gain`` at every corner, ``bits`` at 0.5 mV
+   * - 39
+     - Four corners of the first cut's testbenches with the agreement runs reach most of the CPU that 30 minutes on 8 cores give.
+     - risks landing on a smaller machine
+     - A budget of 10,000 CPU seconds for the whole ``.ci/run``, runs cut to what their figures need, and simulator options changed only where release and zero_drift move less than 2%.
+     - ``doc/cpu_time.rst`` and the CI time
