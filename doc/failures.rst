@@ -114,6 +114,33 @@ Replica transconductance 13% high
 Comparator hysteresis of 3.1 mV
    The cross-coupled pair was sized from a weak-inversion estimate, but the loads sit in moderate inversion. A cross-pair to diode ratio of 1.5 gives 14.7 mV.
 
+Switch gate level following vdd
+   The first cut's switch gates came down from vdd through a resistor, so at slow_hot an input device sat in triode and detector_law read -47.5%. The switches' on level is now I R taken up from vss, so the folded node sits at that level plus one VSG whatever the supply, and the replica degeneration is exactly four copies of R1.
+
+Step source ran on
+   An ngspice B source keeps extrapolating ``pwl()`` past its last point, so the testbench's step kept growing after 20 us, drove the inputs from rail to rail and moved vcm_step. The step now ends on a flat point.
+
+Ripple through the Miller capacitor
+   The output stage's Miller capacitor fed 39 mV peak to peak of 20 MHz ripple forward to vfout. A zero resistor near 1/gm of the output device and C2 at vfout bring it to 0.5 to 1 mV.
+
+Switches half on with no carrier
+   At rest the switch gates sat mid-swing, which lifted the folded node by 0.15 V, pushed the fold PMOS out of saturation and gave -4.9 mV of offset. The on level is now 0.16 V and the swing 0.28 V.
+
+Mirror error from drain level
+   An L = 2 um lv NMOS mirror gains 18% between 0.3 and 0.7 V of drain voltage, which put gain error and offset into the 1:4 mirrors. Gm3-4 now has its own quarter-scale fold, and the output cascodes are gated by vcm, which brought the offset from about 1.2 mV to 0.12 mV.
+
+Zero read low
+   With a limiter gain of only 8 the switches were partly steered near each zero crossing, so a zero read -6.4% against -1.9% for a one. A second limiter stage raises the gain to about 60.
+
+Input capacitance
+   About 35 fF of detector input against the 3 pF coupling capacitor cost about 1.2% of law. The input units are now 2/0.25 um.
+
+Comparator hysteresis and centre
+   Body effect raised the hysteresis to n Rd Ih (18.8 mV at first), and the output mirror's channel-length modulation put the threshold 8 to 11 mV off centre. Rd is shorter, and a second stage matched to the NMOS diode keeps the threshold centred.
+
+Comparator input pair at slow_hot
+   With 4/1 um PMOS diode loads the input pair ran 95 mV into triode at slow_hot. The diodes are now wide.
+
 Bias
 ----
 
