@@ -93,6 +93,15 @@ Setpoint offset from a sink at another drain voltage
 Setpoint moving 32 mV at slow_cold
    A PMOS copy of the NMOS tail changed its ratio by about 20% across corners. MEB's own current now feeds the subtraction through a PMOS mirror, so only like devices are matched. The DC crossing is 0.6999 V at tt and 0.6967 V at slow_cold.
 
+Release from one narrow device
+   I_rel came from one 0.15 um PMOS mirroring about 1/333 of the PTAT current. The kit's narrow-width threshold term moves between ss and ff, so the release ran from 0.018 dB/us at the slow corners to 0.116 dB/us at fast_cold. Every limit is now a whole count of one unit at least 1 um wide: u0 is a quarter of iptat, I_att is 3 u0 and I_rel is u0/35 through dividers of five and seven, so N is 105. The control pair works in weak inversion like the PTAT core, so nU_T cancels in k I. The limgm testbench reads 3.54 to 5.63 dB/us of attack, 0.034 to 0.056 dB/us of release and a spread of k of 1.39 to 1.47 over the gain positions at the four corners.
+
+vref follower of 34 kohm
+   A single-stage follower drove the storage unit with more resistance than Rz, which lengthened t_k and moved the loop zero, and vref drifted by 21 mV while LimGm's current flowed. vref now reads 0.24 to 0.88 kohm at 140 kHz.
+
+Input device out of saturation at vcm + 300 mV
+   With vpk at 0.95 V the input device's drain, which does not follow vcm, left it 45 mV into triode at slow_cold. The error pair is now folded onto PMOS sources. Its margin is 107 mV at slow_cold and 21 mV at slow_hot, where the row does not apply but the margin is thin.
+
 ASK detector and comparator
 ---------------------------
 
