@@ -39,10 +39,8 @@ if vpmean > 0 and inpk > 0
   echo "peak_error_pct = $&peak_error_pct"
 end
 if vpmax_start > 0 and vpmax_end > 0 and inpk > 0
+  * printed raw, so a vpk still rising at the end reads negative
   let ring_pct = 100 * (vpmax_start - vpmax_end) / inpk
-  if ring_pct < 0
-    let ring_pct = 0
-  end
   echo "ring_pct = $&ring_pct"
 end
 
