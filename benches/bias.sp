@@ -1,13 +1,15 @@
 Surga bias testbench
 
-
-* fast ramp
+* fast ramp: the core's PMOS gates ride up with vdd and MN7 holds ng, so at 27 C the core stays in its
+* zero-current state until the start-up device pulls pg down (at 105 C leakage alone can start it)
 vfast vdd_f 0 pwl(0 0 1u {vdd})
-iref_f vdd_f ibias_f pwl(0 0 1u 10u)
-rref_f vdd_f ibias_f 1meg
+* ibias and its 1 Mohm return to ground and ramp with the supply, as in the receiver fixture
+bibias_f 0 ibias_f i = 10u * min(1, v(vdd_f) / {vdd})
+ribias_f ibias_f 0 1meg
 xfast ibias_f o1_f o2_f o3_f o4_f o5_f o6_f o7_f ptat_f vdd_f 0 bias
+* iptat into a copy of LimGm's four-unit input diode
 vptat_f ptat_f ptat_fl 0
-xlptat_f ptat_fl ptat_fl 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xlptat_f ptat_fl ptat_fl 0 0 sg13_lv_nmos w=8u l=4u ng=4 m=1
 vib_f o6_f o6_fl 0
 xlib_f o6_fl o6_fl 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xl1_f o1_f o1_f 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
@@ -17,13 +19,13 @@ xl4_f o4_f o4_f 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xl5_f o5_f o5_f 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xl7_f o7_f o7_f 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
-* slow ramp
+* slow ramp: the gates start at vss, so the core leaves the zero-current state as vdd passes threshold
 vslow vdd_s 0 pwl(0 0 1m {vdd})
-iref_s vdd_s ibias_s pwl(0 0 1m 10u)
-rref_s vdd_s ibias_s 1meg
+bibias_s 0 ibias_s i = 10u * min(1, v(vdd_s) / {vdd})
+ribias_s ibias_s 0 1meg
 xslow ibias_s o1_s o2_s o3_s o4_s o5_s o6_s o7_s ptat_s vdd_s 0 bias
 vptat_s ptat_s ptat_sl 0
-xlptat_s ptat_sl ptat_sl 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xlptat_s ptat_sl ptat_sl 0 0 sg13_lv_nmos w=8u l=4u ng=4 m=1
 xl1_s o1_s o1_s 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xl2_s o2_s o2_s 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xl3_s o3_s o3_s 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1

@@ -1,116 +1,394 @@
-* limgm: current into the store against carrier amplitude, clamp leakage
+Surga limgm testbench
 
-.param fc=10meg amp=0.145
+.include spice/wireloads.spice
+.include spice/vga.spice
 
-vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 0.55
-rcm vcmsrc vcm 10k
-vsetsrc vsetsrc 0 0.70
-rset vsetsrc vset 10k
-ibpk vdd ibpk dc 5u
-iblim vdd iblim dc 5u
-iptat vdd iptat dc 1u
-rt2 vdd trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+.param fc=10meg coarse=1 fine=0 start=0.15
 
-* carrier (peak differential) through a 500 ohm source
-bp sp 0 v = {amp} * 0.5 * sin(2*pi*{fc}*time)
-bn sn 0 v = -v(sp)
-rsp sp cp 500
-rsn sn cn 500
-xcpl cp cn inp inn vcm 0 coupling
-xpk inp inn vcm vpk vpk ibpk vdd 0 peakdet
-.ic v(vpk)=0.55
+* copy 1: clip currents, headroom, clamp leakage, supply and vref impedance
+vdd1 vdd1 0 {vdd}
+vbias1 vddb1 0 {vdd}
+bibias1 0 ibias1 i = 10u * min(1, v(vddb1) / {vdd})
+ribias1 ibias1 0 1meg
+xbias1 ibias1 b1v1 b1v2 b1c b1p iblim1 b1a b1m iptat1 vddb1 0 bias
+xlb11 b1v1 b1v1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb12 b1v2 b1v2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb13 b1c b1c 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb14 b1p b1p 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb16 b1a b1a 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb17 b1m b1m 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+vpk1 vpk1 0 0.65
+vset1 vset1 0 0.80
+rtrim2 vdd1 trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xlim1 vpk1 vset1 vst1 vref1 trim0 trim1 trim2 iptat1 iblim1 c1a c1b c2a c2b vdd1 0 limgm
+xstore1 vst1 vref1 storage
 
-* vst held near mid-range
-vst vst 0 0.66
-xlim vpk vset vst vref trim0 trim1 trim2 iptat iblim la1 lb1 la2 lb2 vdd 0 limgm
-xda1 la1 la1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xda2 la2 la2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xdb2 lb2 lb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+* vst1 is held at DC only, so the store hangs off vref1 as in the receiver when vref1 is driven at AC
+vst1 vsthold 0 0.55
+lhold vsthold vst1 1e6
+iref1 0 vref1 dc 0 ac 1
 
-* second copy at no signal, control pins held at a VGA diode level
-vpk2 vpk2 0 0.55
-vst2 vst2 0 0.66
-vma1 ma1 0 0.45
-vmb1 mb1 0 0.45
-vma2 ma2 0 0.45
-vmb2 mb2 0 0.45
-iptat2 vdd iptat2 dc 1u
-iblim2 vdd iblim2 dc 5u
-xlim2 vpk2 vset vst2 vref2 trim0 trim1 trim2 iptat2 iblim2 ma1 mb1 ma2 mb2 vdd 0 limgm
+* VGA control inputs, as the stages' input diodes
+xda1 c1a c1a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdb1 c1b c1b 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 m=1
+xda2 c2a c2a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdb2 c2b c2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 m=1
+
+* copy 2: both VGA stages and the CGA through the control generator, vst2 stepped by the control block
+vbias2 vdd2 0 {vdd}
+bibias2 0 ibias2 i = 10u * min(1, v(vdd2) / {vdd})
+ribias2 ibias2 0 1meg
+xbias2 ibias2 b2v1 b2v2 b2c b2p iblim2 b2a b2m iptat2 vdd2 0 bias
+xlb24 b2p b2p 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb26 b2a b2a 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb27 b2m b2m 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+vpk2 vpk2 0 0.65
+vst2 vst2 0 0.55
+xlim2 vpk2 vset1 vst2 vref2 trim0 trim1 trim2 iptat2 iblim2 ictl1a ictl1b ictl2a ictl2b vdd2 0 limgm
+vsp gp 0 dc 0.6 ac 0.5
+vsn gn 0 dc 0.6 ac -0.5
+rgp gp ginp 500
+rgn gn ginn 500
+cginp ginp 0 1p
+cginn ginn 0 1p
+xvga ginp ginn a2p a2n ictl1a ictl1b ictl2a ictl2b b2v1 b2v2 vdd2 0 vga
+xc23 a2p a2n v3p v3n vb3 0 coupling
+xcga v3p v3n outp outn vb3 b2c cgaloop cgaloop vdd2 0 cga
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+
+* copy 3: the peak detector on a 10 MHz carrier whose amplitude steps up by 15 mV every 0.4 us,
+* then by 5 mV every 0.6 us from the last coarse step that still releases
+vbias3 vdd3 0 {vdd}
+bibias3 0 ibias3 i = 10u * min(1, v(vdd3) / {vdd})
+ribias3 ibias3 0 1meg
+xbias3 ibias3 b3v1 b3v2 b3c ibpk3 iblim3 b3a b3m iptat3 vdd3 0 bias
+xlb31 b3v1 b3v1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb32 b3v2 b3v2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb33 b3c b3c 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb36 b3a b3a 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlb37 b3m b3m 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+vcm3 vcmsource 0 0.65
+rcm3 vcmsource vcm3 10k
+venv1 env1 0 pwl(0 {coarse*0.090} 0.60u {coarse*0.090} 0.62u {coarse*0.105} 1.00u {coarse*0.105}
++ 1.02u {coarse*0.120} 1.40u {coarse*0.120} 1.42u {coarse*0.135} 1.80u {coarse*0.135}
++ 1.82u {coarse*0.150} 2.20u {coarse*0.150} 2.22u {coarse*0.165} 2.60u {coarse*0.165}
++ 2.62u {coarse*0.180} 3.00u {coarse*0.180} 3.02u {coarse*0.195} 3.40u {coarse*0.195}
++ 3.42u {coarse*0.210} 3.80u {coarse*0.210} 3.82u {coarse*0.225} 4.20u {coarse*0.225})
+venv2 env2 0 pwl(0 {fine*(start+0.005)} 0.80u {fine*(start+0.005)} 0.82u {fine*(start+0.010)}
++ 1.40u {fine*(start+0.010)} 1.42u {fine*(start+0.015)} 2.00u {fine*(start+0.015)}
++ 2.02u {fine*(start+0.020)} 2.60u {fine*(start+0.020)} 2.62u {fine*(start+0.025)}
++ 3.20u {fine*(start+0.025)} 3.22u {fine*(start+0.030)} 3.80u {fine*(start+0.030)})
+bcp sp3 0 v = 0.5 * (v(env1) + v(env2)) * sin(2 * pi * {fc} * time)
+bcn sn3 0 v = -v(sp3)
+rsp3 sp3 cp3 500
+rsn3 sn3 cn3 500
+xcpl3 cp3 cn3 pkp3 pkn3 vcm3 0 coupling
+xpk3 pkp3 pkn3 vcm3 vpk3 vpk3 ibpk3 vdd3 0 peakdet
+.ic v(vpk3)=0.65
+vst3 vst3 0 0.55
+xlim3 vpk3 vset1 vst3 vref3 trim0 trim1 trim2 iptat3 iblim3 c3a c3b c4a c4b vdd3 0 limgm
+xda3 c3a c3a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdb3 c3b c3b 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 m=1
+xda4 c4a c4a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdb4 c4b c4b 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 m=1
+
+* storage capacitance as drawn, read at 1 kHz
+xstore4 st4 0 storage
+vst4 st4 0 dc 0 ac 1
 
 .control
 set num_threads=1
+save i(vst1) i(vdd1) v(vref1) i(vst2) v(vref2) v(xlim2.vbot) v(outp) v(outn) i(vst3) v(vpk3) i(vst4)
+save @n.xlim1.xmea.nsg13_lv_nmos[vds] @n.xlim1.xmea.nsg13_lv_nmos[vdss]
+save @n.xlim1.xmeb.nsg13_lv_nmos[vds] @n.xlim1.xmeb.nsg13_lv_nmos[vdss]
+save @n.xlim1.xmt0.nsg13_lv_nmos[vds] @n.xlim1.xmt0.nsg13_lv_nmos[vdss]
+save @n.xlim1.xmtc.nsg13_lv_nmos[vds] @n.xlim1.xmtc.nsg13_lv_nmos[vdss]
 
-* clip currents with vpk held below and far above vset
+* persistent results live in the const plot and must exist before any analysis
+setplot const
+let failed = 0
+let points = 41
+let vlow = 0
+let vtop = 0
+let vstate = vector(41)
+let gain = vector(41) - 999
+let index = 0
+let vcentre = 0.55
+let vten = -1
+let rel = 0
+let att = 0
+let supply = 0
+let margin = 1
+let headroom = 0
+let iten = 1
+let zref = 0
+let cstore = 0
+let level = vector(10)
+let current = vector(10)
+let fine = vector(6)
+let step = 0
+let windowfail = 0
+
+* gain law between the clamps: vbot is the bottom clamp's threshold, vref the top clamp's
 op
-let rel_na = i(vst2) * 1e9
-set reltext = "$&rel_na"
-alter vpk2 dc = 1.0
-op
-let att_na = -i(vst2) * 1e9
-let rel_na = $reltext
-if rel_na > 0 and att_na > 0
-  let ratio = att_na / rel_na
-  echo "att_na = $&att_na"
-  echo "rel_na = $&rel_na"
-  echo "att_rel_ratio = $&ratio"
+let const.vlow = v(xlim2.vbot)
+let const.vtop = v(vref2)
+if const.vtop - const.vlow < 0.05
+  echo "limgm: clamp levels $&const.vlow and $&const.vtop leave no range"
+  let const.failed = 1
 end
-set atttext = "$&att_na"
-alter vpk2 dc = 0.55
+let const.index = 0
+while const.index < const.points
+  let const.vstate[const.index] = const.vlow + (const.vtop - const.vlow) * const.index / (const.points - 1)
+  alter vst2 dc = const.vstate[const.index]
+  op
+  ac lin 1 10meg 10meg
+  let const.gain[const.index] = db(v(outp) - v(outn))
+  let const.index = const.index + 1
+end
+setplot const
+print vstate gain
 
-* generator law, k and clamp leakage
+* used positions, 9.5 to 49.5 dB through the chain
+let glow = 9.5
+let ghigh = 49.5
+let gtop = gain[points - 1]
+let gten = gtop - 10
+let vglow = -1
+let vghigh = -1
+let vten = -1
+let kmax = 0
+let kmin = 1e9
+let falling = 0
+let index = 0
+while index < points - 1
+  let g0 = gain[index]
+  let g1 = gain[index + 1]
+  let v0 = vstate[index]
+  let v1 = vstate[index + 1]
+  if g1 <= g0
+    let falling = 1
+  end
+  if g0 <= glow and g1 > glow
+    let vglow = v0 + (glow - g0) / (g1 - g0) * (v1 - v0)
+  end
+  if g0 <= ghigh and g1 > ghigh
+    let vghigh = v0 + (ghigh - g0) / (g1 - g0) * (v1 - v0)
+  end
+  if g0 <= gten and g1 > gten
+    let vten = v0 + (gten - g0) / (g1 - g0) * (v1 - v0)
+  end
+  if g1 > glow and g0 < ghigh
+    let slope = (g1 - g0) / (v1 - v0)
+    if slope > kmax
+      let kmax = slope
+    end
+    if slope < kmin
+      let kmin = slope
+    end
+  end
+  let index = index + 1
+end
+if falling > 0
+  echo "limgm: the gain law is not monotonic between the clamps"
+  let failed = 1
+end
+if vglow < 0 or vghigh < 0 or vten < 0 or kmin <= 0
+  echo "limgm: the gain law does not span 9.5 to 49.5 dB and the top less 10 dB"
+  let failed = 1
+end
+let k_db_per_v = 0
+if failed = 0
+  let k_db_per_v = (ghigh - glow) / (vghigh - vglow)
+  let s_gain = kmax / kmin
+  let vcentre = (vglow + vghigh) / 2
+  echo "k_db_per_v = $&k_db_per_v"
+  echo "s_gain = $&s_gain"
+  echo "gain_top_db = $&gtop"
+end
+
+* clip currents at the centre of the used range: release at vcm, attack at vcm + 300 mV
+alter vst1 dc = const.vcentre
+alter vpk1 dc = 0.65
 op
-let vrefv = v(vref2)
-set vrefs = $&vrefv
-dc vst2 0.4 1.1 0.001
-let gain = 40 * log10(i(vma1) / i(vmb1))
-let k = -1
-let gtop = -1
-meas dc gtop find gain at=$vrefs
-meas dc g1 find gain at=0.64
-meas dc g2 find gain at=0.68
-let k = (g2 - g1) / 0.04
-if gtop > 0 and k > 0
-  echo "k_db_per_v = $&k"
-  let gten = gtop - 10
-  let vten = -1
-  meas dc vten when gain=gten
-  if vten > 0
-    set vtens = $&vten
-    meas dc iten find i(vst2) at=$vtens
-    meas dc imid find i(vst2) at=0.66
-    let clamp_leak_pct = 100 * (imid - iten) / imid
+let const.rel = i(vst1)
+let const.supply = -i(vdd1)
+alter vpk1 dc = 0.95
+op
+let const.att = -i(vst1)
+setplot const
+if rel > 0 and att > 0
+  let rel_na = rel * 1e9
+  let att_na = att * 1e9
+  let att_rel_ratio = att / rel
+  let supply_ua = supply * 1e6
+  echo "rel_na = $&rel_na"
+  echo "att_na = $&att_na"
+  echo "att_rel_ratio = $&att_rel_ratio"
+  echo "supply_ua = $&supply_ua"
+else
+  echo "limgm: clip currents have the wrong sign, release $&rel A, attack $&att A"
+  let failed = 1
+end
+
+* input pair and tail headroom, worst of vpk at vcm, vset and vcm + 300 mV
+foreach drive 0.65 0.80 0.95
+  alter vpk1 dc = $drive
+  op
+  let each = vector(4) + 10
+  let each[0] = @n.xlim1.xmea.nsg13_lv_nmos[vds] - @n.xlim1.xmea.nsg13_lv_nmos[vdss]
+  let each[1] = @n.xlim1.xmeb.nsg13_lv_nmos[vds] - @n.xlim1.xmeb.nsg13_lv_nmos[vdss]
+  let each[2] = @n.xlim1.xmt0.nsg13_lv_nmos[vds] - @n.xlim1.xmt0.nsg13_lv_nmos[vdss]
+  let each[3] = @n.xlim1.xmtc.nsg13_lv_nmos[vds] - @n.xlim1.xmtc.nsg13_lv_nmos[vdss]
+  if vecmax(each) < 5
+    let const.headroom = const.headroom + 1
+  end
+  if vecmin(each) < const.margin
+    let const.margin = vecmin(each)
+  end
+end
+setplot const
+if headroom = 3
+  let sat_margin_mv = margin * 1000
+  echo "sat_margin_mv = $&sat_margin_mv"
+else
+  echo "limgm: saturation margins were not read at every vpk level"
+end
+
+* clamp leakage: vst 10 dB under the top against the centre, both releasing
+alter vpk1 dc = 0.65
+if failed = 0
+  alter vst1 dc = const.vten
+  op
+  let const.iten = i(vst1)
+  setplot const
+  if iten < 1
+    let clamp_leak_pct = 100 * abs(rel - iten) / rel
     echo "clamp_leak_pct = $&clamp_leak_pct"
+  else
+    echo "limgm: no current at 10 dB under the top"
   end
 end
 
-* one run per amplitude around the setpoint
-tran 0.5n 3u
-meas tran ilow avg i(vst) from=2u to=3u
-set lowtext = "$&ilow"
-alterparam amp = 0.155
-reset
-tran 0.5n 3u
-meas tran imid avg i(vst) from=2u to=3u
-set midtext = "$&imid"
-alterparam amp = 0.165
-reset
-tran 0.5n 3u
-meas tran ihigh avg i(vst) from=2u to=3u
-let ilow = $lowtext
-let imid = $midtext
-if ihigh < imid and imid < ilow
-  let slope = (imid - ihigh) / (20 * log10(165 / 155))
-  let gm_na_per_db = slope * 1e9
-  echo "gm_na_per_db = $&gm_na_per_db"
-  let att_na = $atttext
-  if att_na > 0
-    let vlin_mv = att_na * 1e-9 / ((imid - ihigh) / 10e-3) * 1e3
-    echo "vlin_mv = $&vlin_mv"
+* vref output impedance at the Rz zero, vst1 held at DC only
+alter vst1 dc = const.vcentre
+ac lin 1 140k 140k
+let const.zref = mag(v(vref1))
+setplot const
+if zref > 0
+  let vref_ohm = zref
+  echo "vref_ohm = $&vref_ohm"
+else
+  echo "limgm: no vref impedance"
+end
+
+* C1 + C2 as drawn
+ac lin 1 1k 1k
+let const.cstore = mag(i(vst4)) / (2 * pi * 1e3)
+setplot const
+if cstore > 0
+  let cstore_pf = cstore * 1e12
+  echo "cstore_pf = $&cstore_pf"
+else
+  echo "limgm: no storage capacitance"
+  let failed = 1
+end
+
+* slew rates: the gain slope times the clip current on C1 + C2
+if failed = 0
+  let att_db_per_us = k_db_per_v * att / cstore * 1e-6
+  let rel_db_per_us = k_db_per_v * rel / cstore * 1e-6
+  let krel_db_pf_per_us = k_db_per_v * rel * 1e6
+  echo "att_db_per_us = $&att_db_per_us"
+  echo "rel_db_per_us = $&rel_db_per_us"
+  echo "krel_db_pf_per_us = $&krel_db_pf_per_us"
+end
+
+* carrier run: average current into vst3 over the last 0.2 us of each amplitude
+alter vst3 dc = const.vcentre
+tran 1n 4.2u
+while const.step < 10
+  let const.level[const.step] = 0.09 + 0.015 * const.step
+  let tend = 0.6u + 0.4u * const.step
+  let tbegin = tend - 0.2u
+  set tbegintext = "$&tbegin"
+  set tendtext = "$&tend"
+  let iwindow = 1
+  meas tran iwindow avg i(vst3) from=$tbegintext to=$tendtext
+  if iwindow = 1
+    echo "limgm: no average current in the window ending at $tendtext"
+    let const.windowfail = 1
+  end
+  let const.current[const.step] = iwindow
+  let const.step = const.step + 1
+end
+setplot const
+print level current
+
+* last coarse step that still releases
+let crossing = -1
+let index = 1
+while index < 10
+  if crossing < 0 and current[index - 1] > 0 and current[index] <= 0
+    let crossing = index
+  end
+  let index = index + 1
+end
+let start = -1
+if windowfail = 0 and crossing > 0
+  let start = level[crossing - 1]
+else
+  echo "limgm: the carrier run does not cross from release to attack"
+end
+
+* fine steps: the crossing to 5 mV, then the slope from 5 to 15 mV above it, clear of the knee
+* that the carrier ripple rounds
+if start > 0 and att > 0
+  set starttext = "$&start"
+  alterparam coarse = 0
+  alterparam fine = 1
+  alterparam start = $starttext
+  reset
+  alter vst3 dc = const.vcentre
+  tran 1n 3.8u
+  let const.step = 0
+  while const.step < 6
+    let tend = 0.8u + 0.6u * const.step
+    let tbegin = tend - 0.3u
+    set tbegintext = "$&tbegin"
+    set tendtext = "$&tend"
+    let iwindow = 1
+    meas tran iwindow avg i(vst3) from=$tbegintext to=$tendtext
+    if iwindow = 1
+      echo "limgm: no average current in the fine window ending at $tendtext"
+      let const.windowfail = 1
+    end
+    let const.fine[const.step] = iwindow
+    let const.step = const.step + 1
+  end
+  setplot const
+  print fine
+  let first = -1
+  let index = 0
+  while index < 6
+    if first < 0 and fine[index] <= 0
+      let first = index
+    end
+    let index = index + 1
+  end
+  if windowfail = 0 and first >= 0 and first <= 2
+    let slope = (fine[first + 1] - fine[first + 3]) / 0.01
+    if slope > 0
+      let vlin_mv = att / slope * 1000
+      echo "vlin_mv = $&vlin_mv"
+    else
+      echo "limgm: the attack current does not grow above the crossing"
+    end
+  else
+    echo "limgm: the fine steps do not find the crossing within 15 mV"
   end
 end
 .endc
