@@ -102,6 +102,30 @@ vref follower of 34 kohm
 Input device out of saturation at vcm + 300 mV
    With vpk at 0.95 V the input device's drain, which does not follow vcm, left it 45 mV into triode at slow_cold. The error pair is now folded onto PMOS sources. Its margin is 107 mV at slow_cold and 21 mV at slow_hot, where the row does not apply but the margin is thin.
 
+Unit copies at another drain voltage
+   Even at L = 4 um, channel-length modulation made a plain unit copy at 0.65 V carry 28% more than its diode. Every copy now has a cascode biased from a replica (a unit diode and a cascode diode), so it sees the diode's drain voltage.
+
+Dividers in weak inversion
+   Self-cascode dividers left 28 mV against the 40 mV their devices need, which put 20% of error into I_rel, and a single 7 um cascode against 1 um units moved the divide-by-seven ratio by 34% at slow_cold through the narrow-width term. The dividers are now stacked-diode cascode mirrors of seven repeated 1 um devices.
+
+PTAT core following its supply
+   Without cascodes the core's delta VGS followed the drain voltages, moving 8% over the supply range. The core is now cascoded from ibias, which leaves 1.3%.
+
+Sink leakage at 105 C
+   An idle 1/2 um sink at a VGS of 13 mV leaked 1.5 nA at slow_hot, about 20% of I_rel. The sinks are now narrow and stand on a source raised to 40 mV.
+
+Fold losing gm at 105 C
+   A low-resistance fold mirror and fold sources near triode lost 30 to 45% of the pair's gm, which put vlin at 117 mV. A stacked-diode fold mirror and rectifier diode, and a replica that leaves the fold sources 0.2 V, bring it to 52 to 91 mV.
+
+Gain law spread
+   A control generator whose outputs summed to a constant gave a spread of k of 1.8 over the gain positions. Current floors now clip x at both ends, and the control pair runs at the PTAT core's current density, which gives 1.19 to 1.47.
+
+PTAT core starting from leakage
+   In simulation the core escaped its zero state from leakage alone, so a missing start-up device went unseen. MN7 holds the core's gate node low while the kick is high, so that at 27 C on the 1 us ramp the core needs MN6 to start. On the 1 ms ramp, and at 105 C on either ramp, the core still starts without MN6, so only the fast-ramp figure catches an open start-up device.
+
+Rate spread over the corners
+   The release runs from 0.0356 to 0.0571 dB/us over the four corners, a spread of 1.60 against 1.5. The rppd and MIM corners move together (both high at wcs), so 1/(R C) alone spans 1.49 and any residual tracking error takes it past 1.5. Cascoding the PTAT core, running the control pair at the core's density with cascoded unit mirrors, and removing the sink leakage were tried in turn. Both rate windows are still met at every corner.
+
 ASK detector and comparator
 ---------------------------
 
