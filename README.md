@@ -18,47 +18,17 @@ inn --||--                               |
                                                                     vth
 ```
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no layout) at the typical corner (tt, 1.2 V, 27 C), run by `signoff sim signoff/surga.toml BENCH --corner tt`. The slow and fast corners are not closed yet; what misses there is listed in `signoff/pending`.
+The figures below come from the schematic (xschem netlists with estimated wire loads, no layout), from `signoff sim signoff/surga.toml BENCH --corner CORNER` runs of the sources at commit 2c43a4b at tt, slow_cold, slow_hot and fast_cold. Each row shows the worst figure over the corners that were run. The core is not drawn yet, so no figure comes from an extracted layout, and there is no layout picture. What misses, and why, is listed in `signoff/pending`.
 
-| row | testbench | figure at tt | limit |
-|---|---|---|---|
-| function_tt, bits | bits, 0.5, 5 and 50 mV | 0 bit errors of 16 | 0 |
-| zero_drift | bits | 0.25 to 0.64 dB | at most 1 dB |
-| power | bits | 0.44 to 0.50 mW | at most 1.2 mW (stretch 0.8 mW) |
-| regulation | regulation, 0.5 to 50 mV | 0.32 to 0.51 dB | within 2 dB |
-| low_input (stretch) | regulation, 0.2 mV | 0.72 dB | within 2 dB |
-| rise_settle | rise, from 0.5 and 5 mV | 10.8 and 8.9 us | at most 30 us |
-| rise_undershoot | rise | 0 dB | at most 1 dB |
-| attack | rise | 2.8 and 3.7 dB/us | at least 1 dB/us |
-| release | release, from 5 and 50 mV | 0.036 and 0.046 dB/us | 0.032 to 0.0625 dB/us |
-| vga_range | vga | 76.6 dB | at least 50 dB |
-| peakdet_stability | stability | 60.2 deg | at least 45 deg |
-| cga_stability | stability | 105 deg | at least 45 deg |
-| startup | startup | 1.2 us | at most 5 us |
+RESULTS_TABLE
 
-The project's own block figures at tt, from the same kind of run:
-
-| figure | testbench | value |
-|---|---|---|
-| peak detector hold time constant | peakdet | 0.71 us |
-| peak detector error at 150 mV | peakdet | -0.16% |
-| vpk overshoot when the carrier starts | peakdet | 2.8% (target 1%, open) |
-| first VGA stage input noise at maximum gain | vga_stage | 8.2 nV/rtHz (target 8, open) |
-| LimGm attack and release limits | limgm | 547 nA and 5.2 nA |
-| LimGm attack-side linear range | limgm | 71 mV |
-| clamp leakage 10 dB below maximum gain | limgm | 4.8% of I_rel |
-| control slope k | limgm | 447 dB/V |
-| ASK detector against (2/pi) A | askdet | +2.1% worst, offset 0.3 mV, pole 530 kHz |
-| comparator hysteresis and delay | comparator | 14.7 mV, 0.018 us |
-| chain input noise at maximum gain | noise | 9.2 nV/rtHz with the source, 47 MHz noise bandwidth, 63 uV rms |
-| idle gain after power-up, 0.02 mV probe | startup | 58.9 dB, about 3 dB under the 62 dB that the noise testbench reads with vst held at the maximum-gain clamp (open) |
-| PTAT current after 1 us and 1 ms ramps | bias | 1.00 and 1.00 uA |
+The first cut's peak detector is still in the receiver. At slow_cold it cannot lift vpk far enough above vset at 1.08 V, so LimGm attacks at about 1 dB/us instead of its 3.7 dB/us, the regulation runs are still moving when they end and the bits runs there read every bit as a one. The rebuilt detector is not in the receiver yet.
 
 ## CPU time
 
-The CPU time of every testbench at tt is in `doc/cpu_time.rst`. A whole `.ci/run` on a clean clone (setup, netlists, tests and `signoff run` at all four corners) took 25 to 28 minutes of wall time (two runs) on the 8-core machine and ended with SIGNOFF OPEN, every failing item being on the pending list. The noise testbench is run by `signoff sim` only, because no row reads its figures. In that run the bits and startup testbenches found their operating point only through ngspice's transient fallback, which signoff notes.
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver testbenches now take 7 to 9 CPU seconds per microsecond of transient, about twice the first cut's, so a whole `.ci/run` is well over its budget of 10,000 CPU seconds. The whole `.ci/run` was not repeated on a clean clone after the block changes listed in `doc/failures.rst`, so the last clean-clone run (SIGNOFF OPEN, 25 to 28 minutes) belongs to the first cut.
 
 ## Getting started
 
