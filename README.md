@@ -22,7 +22,34 @@ inn --||--                               |
 
 The figures below come from the schematic (xschem netlists with estimated wire loads, no layout), from `signoff sim signoff/surga.toml BENCH --corner CORNER` runs of the sources at commit 2c43a4b at tt, slow_cold, slow_hot and fast_cold. Each row shows the worst figure over the corners that were run. The core is not drawn yet, so no figure comes from an extracted layout, and there is no layout picture. What misses, and why, is listed in `signoff/pending`.
 
-RESULTS_TABLE
+| row | testbench | worst over the corners run | corners run | limit | met |
+|---|---|---|---|---|---|
+| regulation | regulation, 0.5 to 50 mV | 0.39 dB at tt; still moving at 26 us at slow_cold and slow_hot | tt, slow_cold, slow_hot | within 2 dB | no |
+| low_input | regulation, 0.2 mV | 0.35 dB at slow_cold; refused at tt, still moving at slow_hot | tt, slow_cold, slow_hot | within 2 dB | no |
+| function_tt | bits, 5 mV | 0 errors | tt | 0 | yes |
+| function | bits, 5 mV | 8 errors at slow_cold | tt, slow_cold, slow_hot | 0 | no |
+| bits | bits, 0.5 and 50 mV | 8 errors at slow_cold | tt, slow_cold, slow_hot | 0 | no |
+| zero_drift | bits | 0.62 dB | tt, slow_cold, slow_hot | at most 1 dB | yes where run |
+| power, power_low | bits | 0.69 mW | tt | at most 1.2 mW (0.8 mW) | yes |
+| vga_range | vga | 62.8 dB at slow_hot; refused at slow_cold | all four | at least 50 dB | no |
+| one_zero_ratio (own) | bits, 0.5 and 50 mV | 10.7 dB at tt, 0.2 dB at slow_cold | tt, slow_cold, slow_hot | 11 to 13 dB | no |
+| preamble_level (own) | bits | +14.7 dB at slow_hot, 50 mV | tt, slow_cold, slow_hot | within 1 dB | no |
+| limgm_attack (own) | limgm | 3.54 to 5.63 dB/us | all four | 3.5 to 6 dB/us | yes |
+| limgm_release (own) | limgm | 0.0345 to 0.0557 dB/us | all four | 0.032 to 0.0625 dB/us | yes |
+| limgm_spread (own) | limgm | 1.47 | all four | at most 1.5 | yes |
+| limgm_headroom (own) | limgm | 107 mV at slow_cold (21 mV at slow_hot, where it is not judged) | slow_cold | at least 50 mV | yes |
+| vref_resistance (own) | limgm | 882 ohm | all four | at most 2800 ohm | yes |
+| limgm_linear_range (own) | limgm | 51.6 to 90.8 mV | all four | 40 to 110 mV | yes |
+| clamp_leakage (own) | limgm | 0.43% | all four | at most 5% | yes |
+| ptat_fast_ramp, ptat_slow_ramp (own) | bias | 0.55 to 0.95 uA | all four | 0.5 to 1.5 uA | yes |
+| detector_law (own) | askdet | -2.16% | all four | within 5% | yes |
+| detector_pole (own) | askdet | 324 to 540 kHz | all four | 300 to 600 kHz | yes |
+| detector_offset (own) | askdet | 0.12 mV | all four | within 5 mV | yes |
+| hysteresis, comparator_delay (own) | comparator | 13.7 to 17.4 mV, 0.045 us | all four | 10 to 20 mV, at most 0.3 us | yes |
+| vga_bandwidth (own) | vga_stage | 33.2 MHz at slow_hot | all four | at least 30 MHz | yes |
+| vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | all four | at most 8 nV/rtHz | no |
+
+The limgm, bias and vga figures come from runs of commit 1343560 (the same LimGm and bias sources), and the askdet and comparator figures at slow_cold and fast_cold from the runs that closed those blocks. The rise, release, mismatch, startup, stability, peakdet and cga runs at every corner had not finished when this table was written; their last complete figures are in the first cut's pending reasons.
 
 The first cut's peak detector is still in the receiver. At slow_cold it cannot lift vpk far enough above vset at 1.08 V, so LimGm attacks at about 1 dB/us instead of its 3.7 dB/us, the regulation runs are still moving when they end and the bits runs there read every bit as a one. The rebuilt detector is not in the receiver yet.
 
