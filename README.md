@@ -46,7 +46,7 @@ The figures below come from the schematic (xschem netlists with estimated wire l
 | detector_pole (own) | askdet | 324 to 540 kHz | all four | 300 to 600 kHz | yes |
 | detector_offset (own) | askdet | 0.12 mV | all four | within 5 mV | yes |
 | hysteresis, comparator_delay (own) | comparator | 13.7 to 17.4 mV, 0.045 us | all four | 10 to 20 mV, at most 0.3 us | yes |
-| vga_bandwidth (own) | vga_stage | 33.2 MHz at slow_hot | all four | at least 30 MHz | yes |
+| vga_bandwidth (own) | vga_stage | 37.0 MHz at slow_hot | all four | at least 30 MHz | yes |
 | vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | all four | at most 8 nV/rtHz | no |
 
 The limgm, bias and vga figures come from runs of commit 1343560 (the same LimGm and bias sources), and the askdet and comparator figures at slow_cold and fast_cold from the runs that closed those blocks. The rise, release, mismatch, startup, stability, peakdet and cga runs at every corner had not finished when this table was written; their last complete figures are in the first cut's pending reasons.
