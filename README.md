@@ -24,16 +24,17 @@ The figures below come from the schematic (xschem netlists with estimated wire l
 
 | row | testbench | worst over the corners run | corners run | limit | met |
 |---|---|---|---|---|---|
-| regulation | regulation, 0.5 to 50 mV | 0.39 dB at tt; still moving at 26 us at slow_cold and slow_hot | tt, slow_cold, slow_hot | within 2 dB | no |
-| low_input | regulation, 0.2 mV | 0.35 dB at slow_cold; refused at tt, still moving at slow_hot | tt, slow_cold, slow_hot | within 2 dB | no |
+| regulation | regulation, 0.5 to 50 mV | 0.44 dB at tt and fast_cold; still moving at 26 us at slow_cold and slow_hot | all four | within 2 dB | no |
+| low_input | regulation, 0.2 mV | 0.44 dB at fast_cold; refused at tt, still moving at slow_hot | all four | within 2 dB | no |
 | function_tt | bits, 5 mV | 0 errors | tt | 0 | yes |
-| function | bits, 5 mV | 8 errors at slow_cold | tt, slow_cold, slow_hot | 0 | no |
-| bits | bits, 0.5 and 50 mV | 8 errors at slow_cold | tt, slow_cold, slow_hot | 0 | no |
-| zero_drift | bits | 0.62 dB | tt, slow_cold, slow_hot | at most 1 dB | yes where run |
-| power, power_low | bits | 0.69 mW | tt | at most 1.2 mW (0.8 mW) | yes |
+| function | bits, 5 mV | 8 errors at slow_cold | all four | 0 | no |
+| bits | bits, 0.5 and 50 mV | 8 errors at slow_cold | all four | 0 | no |
+| zero_drift | bits | 0.78 dB at fast_cold | all four | at most 1 dB | yes |
+| power, power_low | bits | 0.69 mW (0.82 mW at fast_cold, where they are not judged) | tt | at most 1.2 mW (0.8 mW) | yes |
+| rise_settle, rise_undershoot, attack | rise | refused at slow_cold: the output is 1.05 dB from the setpoint at the step | slow_cold | 30 us, 1 dB, 1 dB/us | no |
 | vga_range | vga | 62.8 dB at slow_hot; refused at slow_cold | all four | at least 50 dB | no |
-| one_zero_ratio (own) | bits, 0.5 and 50 mV | 10.7 dB at tt, 0.2 dB at slow_cold | tt, slow_cold, slow_hot | 11 to 13 dB | no |
-| preamble_level (own) | bits | +14.7 dB at slow_hot, 50 mV | tt, slow_cold, slow_hot | within 1 dB | no |
+| one_zero_ratio (own) | bits, 0.5 and 50 mV | 10.1 dB at fast_cold, 0.2 dB at slow_cold | all four | 11 to 13 dB | no |
+| preamble_level (own) | bits | +14.7 dB at slow_hot, 50 mV | all four | within 1 dB | no |
 | limgm_attack (own) | limgm | 3.54 to 5.63 dB/us | all four | 3.5 to 6 dB/us | yes |
 | limgm_release (own) | limgm | 0.0345 to 0.0557 dB/us | all four | 0.032 to 0.0625 dB/us | yes |
 | limgm_spread (own) | limgm | 1.47 | all four | at most 1.5 | yes |
