@@ -1,92 +1,70 @@
 CPU time per testbench
 ======================
 
-Each figure is the user CPU time of one ``signoff sim signoff/surga.toml BENCH --corner tt`` on the schematic, with one ngspice thread per run, summed over the runs that the bench's rows ask for at tt (for example three input amplitudes for bits). It was read with ``/usr/bin/time`` on this machine, an 8-core x86-64 host, while other runs shared it, which does not change user time.
+Each figure is the user plus system CPU time of one ``signoff sim signoff/surga.toml BENCH --corner CORNER`` on the schematic, summed over the runs that the bench's rows ask for at that corner (for example eight input amplitudes for regulation). It was read with ``/usr/bin/time`` on this machine, an 8-core x86-64 host, with one ngspice thread per run and other runs sharing the host, which does not change CPU time. The sources are those of commit 2c43a4b. A dash marks a run that had not finished when this table was written.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
-     - Runs at tt
-     - Transient per run (us)
-     - CPU (s)
-     - CPU per us of receiver transient (s)
+     - Runs per corner
+     - tt (s)
+     - slow_cold (s)
+     - slow_hot (s)
+     - fast_cold (s)
    * - bits
-     - 3
-     - 86
-     - 890
-     - 3.4
+     - 3 of 86 us
+     - 1949
+     - 2575
+     - 1828
+     - 1902
    * - regulation
-     - 8
-     - 20
-     - 671
-     - 4.2
+     - 8 of 26 us
+     - 1949
+     - 2036
+     - 1717
+     - 1785
    * - rise
-     - 2
-     - 50
-     - 326
-     - 3.3
+     - 2 of 50 us
+     - -
+     - 807
+     - -
+     - -
    * - release
-     - 2
-     - 55
-     - 279
-     - 2.5
-   * - startup
-     - 1
-     - 22
-     - 39
-     - 1.8
-   * - askdet
-     - 1
-     - block
-     - 130
-     -
+     - 2 of 60 us
+     - -
+     - 840
+     - -
+     - -
    * - limgm
      - 1
-     - block
-     - 55
-     -
+     - 345
+     - 371
+     - 271
+     - 269
+   * - askdet
+     - 1
+     - 226
+     - -
+     - 201
+     - -
    * - comparator
      - 1
-     - block
-     - 24
-     -
-   * - vga_stage
-     - 1
-     - block
-     - 20
-     -
-   * - bias
-     - 1
-     - block
-     - 12
-     -
+     - 54
+     - -
+     - 54
+     - -
    * - vga
      - 1
-     - .ac sweep
-     - 12
-     -
-   * - cga
+     - 45
+     - 51
+     - 28
+     - 43
+   * - bias
      - 1
-     - block
-     - 10
-     -
-   * - peakdet
-     - 1
-     - block
-     - 6
-     -
-   * - noise
-     - 1
-     - .noise
-     - 2
-     -
-   * - stability
-     - 1
-     - .ac
-     - 1
-     -
+     - 18
+     - 18
+     - 21
+     - 18
 
-The tt corner costs about 2480 CPU seconds (41 minutes), of which the whole-receiver transients take 2200. The four corners cost about four times that, plus the mismatch testbench's 30 samples at slow_cold, so a whole ``signoff run`` needs a little under three CPU hours, inside the plan's 150 CPU minutes only once the runs overlap on the 8 cores. Receiver transients run at 2.5 to 4.2 CPU seconds per microsecond, above the plan's estimate of 2, mostly because the 10 MHz carrier and the 20 ns ASK edges hold the time step near 2 ns.
-
-A whole ``.ci/run`` on a clean clone took 25.4 and 28.3 minutes of wall time in two runs on the 8-core machine, nearly all of it in ``signoff run``.
+The receiver testbenches now take 7 to 9 CPU seconds per microsecond of receiver transient (bits at tt, 1949 s for 258 us), about twice the first cut's 2.5 to 4.2 s. The LimGm and bias rebuild, the VGA's load loops and the ASK detector's limiter all add devices that switch on every carrier cycle. bits and regulation alone take 15,700 CPU seconds over the four corners, so a whole ``.ci/run`` is about three times its budget of 10,000 CPU seconds. The whole run was not repeated after these changes. Cutting it needs the tolerance study that the plan asks for (reltol 1e-3 against 1e-4 on release and zero_drift at slow_cold and fast_cold) and shorter regulation, rise and release runs once the loop acquires inside the preamble at every corner.
