@@ -32,6 +32,7 @@ The figures below come from the schematic (xschem netlists with estimated wire l
 | zero_drift | bits | 0.78 dB at fast_cold | all four | at most 1 dB | yes |
 | power, power_low | bits | 0.69 mW (0.82 mW at fast_cold, where they are not judged) | tt | at most 1.2 mW (0.8 mW) | yes |
 | rise_settle, rise_undershoot, attack | rise | refused at slow_cold: the output is 1.05 dB from the setpoint at the step | slow_cold | 30 us, 1 dB, 1 dB/us | no |
+| release | release, from 5 and 50 mV | refused at slow_cold: the output is 1.40 dB from the setpoint at the step | slow_cold | 0.032 to 0.0625 dB/us | no |
 | vga_range | vga | 62.8 dB at slow_hot; refused at slow_cold | all four | at least 50 dB | no |
 | one_zero_ratio (own) | bits, 0.5 and 50 mV | 10.1 dB at fast_cold, 0.2 dB at slow_cold | all four | 11 to 13 dB | no |
 | preamble_level (own) | bits | +14.7 dB at slow_hot, 50 mV | all four | within 1 dB | no |
