@@ -94,6 +94,6 @@ We chose vcm = 0.65 V. The first cut's 0.55 V left the peak detector's tail sour
 | spice/ | levels above the leaves (surga.spice, vga.spice, core.spice) and the estimated wire loads |
 | benches/ | one ngspice deck per testbench, the shared drive (fixture.spice) and the measurements (measure.py, post.py) |
 | signoff/ | the sign-off configuration, the limits copied from the lock, and the pending list |
-| crossings/ | extra corners for the block testbenches, run outside CI by `make -j2 crossings` |
+| crossings/ | extra corners for the block testbenches, run outside CI by `make -j2 crossings`, and the script that writes doc/crossings.rst from their logs |
 | doc/ | design review table, design failures, CPU time per bench |
-| tests/ | tests of the measurements, with their inputs in tests/cases/ |
+| tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
