@@ -1,65 +1,100 @@
-* peakdet: 150 mV carrier at 10 MHz, hold decay after it stops
+* peakdet: no carrier, then 150 mV at 10 MHz, then the hold decay
+.include spice/wireloads.spice
 
-.param amp=0.15 fc=10meg tstop=5u
+.param amp=0.15 fc=10meg tstart=1u tstop=6u
 
 vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 0.55
+vcmsrc vcmsrc 0 0.65
 rcm vcmsrc vcm 10k
 ib vdd ib dc 5u
 
-* carrier through a 500 ohm source, stopped at a zero crossing
-bp sp 0 v = {amp/2} * sin(2*pi*{fc}*time) * (time < {tstop} ? 1 : 0)
-bn sn 0 v = {-amp/2} * sin(2*pi*{fc}*time) * (time < {tstop} ? 1 : 0)
+* carrier through a 500 ohm source, from and to a zero crossing
+bp sp 0 v = {amp/2} * sin(2*pi*{fc}*(time-{tstart})) * (time > {tstart} && time < {tstop} ? 1 : 0)
+bn sn 0 v = -v(sp)
 rsp sp cp 500
 rsn sn cn 500
 xcpl cp cn inp inn vcm 0 coupling
 
 xpk inp inn vcm vpk vpk ib vdd 0 peakdet
-.ic v(vpk)=0.55
+xwire vpk 0 wire_signal
+
+* LimGm loads vpk as in the receiver; its supply is kept out of idd
+vddl vddl 0 {vdd}
+vsetsrc vsetsrc 0 0.80
+rset vsetsrc vset 10k
+iblim vddl iblim dc 5u
+iptat vddl iptat dc 1u
+rt2 vddl trim2 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+vst vst 0 0.70
+xlim vpk vset vst vref trim0 trim1 trim2 iptat iblim la1 lb1 la2 lb2 vddl 0 limgm
+xda1 la1 la1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xda2 la2 la2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xdb2 lb2 lb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 .control
 set num_threads=1
 save v(vpk) v(vcm) v(inp) v(inn) i(vdd)
-tran 0.5n 7u
+tran 0.5n 8u
 let vp = v(vpk) - v(vcm)
 let vin = v(inp) - v(inn)
 
+* sentinels: a failed meas keeps its old value
+let offset = -1
+let idd = 1
 let vpmean = -1
+let vpfirst = -1
+let vplast = -1
 let inpk = -1
 let vpmax_start = -1
 let vpmax_end = -1
-meas tran vpmean avg vp from=4u to=5u
-meas tran inpk max vin from=4u to=5u
-meas tran vpmax_start max vp from=0 to=4u
-meas tran vpmax_end max vp from=4u to=5u
-meas tran idd avg i(vdd) from=4u to=5u
+meas tran offset avg vp from=0.5u to=1u
+meas tran idd avg i(vdd) from=0.5u to=1u
+meas tran vpmean avg vp from=5u to=6u
+meas tran vpfirst avg vp from=5u to=5.5u
+meas tran vplast avg vp from=5.5u to=6u
+meas tran inpk max vin from=5u to=6u
+meas tran vpmax_start max vp from=1u to=5u
+meas tran vpmax_end max vp from=5u to=6u
 
-if vpmean > 0 and inpk > 0
-  let peak_error_pct = 100 * (vpmean / inpk - 1)
-  echo "peak_error_pct = $&peak_error_pct"
+if offset > -1
+  let offset_mv = offset * 1e3
+  echo "offset_mv = $&offset_mv"
 end
-if vpmax_start > 0 and vpmax_end > 0 and inpk > 0
-  let ring_pct = 100 * (vpmax_start - vpmax_end) / inpk
-  if ring_pct < 0
-    let ring_pct = 0
+if idd < 0
+  let idd_ua = -idd * 1e6
+  echo "idd_ua = $&idd_ua"
+end
+
+* a level still moving in the last microsecond is not settled, so it gets no figures
+if vpmean > 0 and inpk > 0 and vpfirst > 0 and vplast > 0
+  let drift_pct = 100 * (vplast - vpfirst) / inpk
+  if abs(drift_pct) < 0.2
+    let peak_error_pct = 100 * (vpmean / inpk - 1)
+    echo "peak_error_pct = $&peak_error_pct"
+    if vpmax_start > 0 and vpmax_end > 0
+      let ring_pct = 100 * (vpmax_start - vpmax_end) / inpk
+      echo "ring_pct = $&ring_pct"
+    end
+  else
+    echo "vpk still moving by $&drift_pct % in the last microsecond"
   end
-  echo "ring_pct = $&ring_pct"
 end
 
 * local time constant from the first 20 % of the fall
-let t100 = -1
-let t80 = -1
 if vpmean > 0
+  let t100 = -1
+  let t80 = -1
   let lvl100 = vpmean
   let lvl80 = 0.8 * vpmean
-  meas tran t100 when vp=lvl100 fall=last from=5u
-  meas tran t80 when vp=lvl80 fall=last from=5u
+  meas tran t100 when vp=lvl100 fall=last from=6u
+  meas tran t80 when vp=lvl80 fall=last from=6u
   if t100 > 0 and t80 > t100
     let hold_tau_us = (t80 - t100) / ln(1.25) * 1e6
     echo "hold_tau_us = $&hold_tau_us"
   end
 end
-let idd_ua = -idd * 1e6
-echo "idd_ua = $&idd_ua"
 .endc
 .end

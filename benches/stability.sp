@@ -4,7 +4,7 @@
 .param conduction = 1.5u
 
 vsup vdd 0 {vdd}
-vvcm vcm 0 0.55
+vvcm vcm 0 0.65
 iib1 0 ib1 5u
 iib2 0 ib2 5u
 
@@ -19,11 +19,26 @@ ccga loopi injcga 1
 vinjcga injcga 0 dc 0 ac 1
 
 * peak detector at 150 mV of differential input, its rectifier held by a sink on vpk
-vpkp pkp 0 0.625
-vpkn pkn 0 0.475
+vpkp pkp 0 0.725
+vpkn pkn 0 0.575
 xpk pkp pkn vcm vpk vfb ib2 vdd 0 peakdet
 isink vpk 0 {conduction}
-cvpk vpk 0 20f
+xwire vpk 0 wire_signal
+
+* LimGm loads vpk as in the receiver
+vddl vddl 0 {vdd}
+vvset vset 0 0.80
+iblim vddl iblim 5u
+iptat vddl iptat 1u
+rt2 vddl trim2 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+vst vst 0 0.70
+xlim vpk vset vst vref trim0 trim1 trim2 iptat iblim la1 lb1 la2 lb2 vddl 0 limgm
+xda1 la1 la1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xda2 la2 la2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xdb2 lb2 lb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 lpk vpk vfb 1g
 cpk vfb injpk 1
 vinjpk injpk 0 dc 0 ac 1
