@@ -1,15 +1,18 @@
-* peakdet: no carrier, then 150 mV at 10 MHz, then the hold decay
+* peakdet: no carrier, then 150 mV at 10 MHz, then the hold decay; a second detector on a ramped supply for the power-up hold
 .include spice/wireloads.spice
 
-.param amp=0.15 fc=10meg tstart=1u tstop=6u
+.param amp=0.15 fc=10meg tstart=1u tstop=6.025u
 
 vdd vdd 0 {vdd}
 vcmsrc vcmsrc 0 0.65
 rcm vcmsrc vcm 10k
 ib vdd ib dc 5u
 
-* carrier through a 500 ohm source, from and to a zero crossing
-bp sp 0 v = {amp/2} * sin(2*pi*{fc}*(time-{tstart})) * (time > {tstart} && time < {tstop} ? 1 : 0)
+* carrier through a 500 ohm source
+* It starts at a crest. Started from a zero crossing it leaves a net charge on the 3 pF couplings,
+* and the first peaks of one sign come out 2 to 3 % larger than the settled ones. It stops at the
+* zero crossing after the crest at 6 us.
+bp sp 0 v = {amp/2} * cos(2*pi*{fc}*(time-{tstart})) * (time > {tstart} && time < {tstop} ? 1 : 0)
 bn sn 0 v = -v(sp)
 rsp sp cp 500
 rsn sn cn 500
@@ -34,9 +37,20 @@ xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xda2 la2 la2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xdb2 lb2 lb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
+* power-up copy: supply, vcm and ib ramp from zero in 1 us, no carrier
+vddr vddr 0 pwl(0 0 1u {vdd})
+vcmrsrc vcmrsrc 0 pwl(0 0 1u 0.65)
+rcmr vcmrsrc vcmr 10k
+bibr vddr ibr i = 5u * v(vddr) / {vdd}
+rspr cpr 0 500
+rsnr cnr 0 500
+xcplr cpr cnr inpr innr vcmr 0 coupling
+xpkr inpr innr vcmr vpkr vpkr ibr vddr 0 peakdet
+xwirer vpkr 0 wire_signal
+
 .control
 set num_threads=1
-save v(vpk) v(vcm) v(inp) v(inn) i(vdd)
+save v(vpk) v(vcm) v(inp) v(inn) v(vdd) i(vdd) v(xpkr.hold)
 tran 0.5n 8u
 let vp = v(vpk) - v(vcm)
 let vin = v(inp) - v(inn)
@@ -89,12 +103,25 @@ if vpmean > 0
   let t80 = -1
   let lvl100 = vpmean
   let lvl80 = 0.8 * vpmean
-  meas tran t100 when vp=lvl100 fall=last from=6u
-  meas tran t80 when vp=lvl80 fall=last from=6u
+  meas tran t100 when vp=lvl100 fall=1 from=6u
+  meas tran t80 when vp=lvl80 fall=1 from=6u
   if t100 > 0 and t80 > t100
     let hold_tau_us = (t80 - t100) / ln(1.25) * 1e6
     echo "hold_tau_us = $&hold_tau_us"
   end
+end
+
+* power-up hold: it must be seen asserted first, then its release is timed from the end of the ramp
+let hold_set = -1
+let hold_off = -1
+let half = 0.5 * v(vdd)[0]
+meas tran hold_set when v(xpkr.hold)=half rise=1
+meas tran hold_off when v(xpkr.hold)=half fall=1 from=1u
+if hold_set > 0 and hold_off > hold_set
+  let hold_release_us = (hold_off - 1e-6) * 1e6
+  echo "hold_release_us = $&hold_release_us"
+else
+  echo "power-up hold never seen asserted and released"
 end
 .endc
 .end

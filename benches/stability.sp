@@ -1,7 +1,9 @@
 * stability: loop gains of the CGA replica loop and of the peak detector, each broken at a pin
 .include spice/wireloads.spice
-* rectifier held at its conduction current (about 23 times its 65 nA average), then at a 10 uA slew current
-.param conduction = 1.5u
+* The rectifier is held by a sink on vpk, in addition to its own bleed. At 150 mV a carrier peak
+* charges at about 0.3 uA (conduction), and the full charge current is 0.5 to 0.77 uA over the
+* corners, so the slew point is 0.45 uA, 90 % of the smallest.
+.param conduction = 0.3u
 
 vsup vdd 0 {vdd}
 vvcm vcm 0 0.65
@@ -39,8 +41,12 @@ xda1 la1 la1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xda2 la2 la2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xdb2 lb2 lb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-lpk vpk vfb 1g
-cpk vfb injpk 1
+
+* loop broken at vfb: the DC level comes through a 1 Gohm, 1 F low-pass and a unity buffer.
+* A 1 GH series inductor here left the matrix so badly scaled that the loop gain above 5 MHz was noise.
+rlp vpk mlp 1g
+clp mlp 0 1
+evfb vfb injpk mlp 0 1
 vinjpk injpk 0 dc 0 ac 1
 
 .control
@@ -56,7 +62,7 @@ let pk_re = real(pk)
 let pk_im = imag(pk)
 wrdata stability_cga.dat cga_re cga_im
 wrdata stability_conduction.dat pk_re pk_im
-alter isink dc = 10u
+alter isink dc = 0.45u
 ac dec 40 1k 10g
 let pk = -v(vpk) / v(vfb)
 let pk_re = real(pk)
