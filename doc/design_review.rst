@@ -100,7 +100,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 18
      - The peak detector's reference degeneration was trimmed at tt to hide an offset, and its catch level came from a separate stack.
      - blocks regulation, peak_error
-     - Not fixed yet. The receiver still carries the first cut's peak detector. A rebuild with reference degeneration from two of the input's resistor segments, replica reference pairs, a replica catch level and a replica of the bleed is in progress and not yet in the receiver.
+     - The detector is rebuilt without a trimmed ratio. Its input pairs are offset-centred (three devices in series against three in parallel), the reference pairs are exact replicas, the stage gains are ratios of one resistor segment with a PTAT bias referred to it, and the droop is covered by five bleed units on the reference side.
      - ``peakdet`` (peak_error_pct, offset_mv) and ``regulation`` at every corner
    * - 19
      - The ASK detector's input drains followed vdd through the on-switch, so detector_law read -47.5% at slow_hot.
@@ -115,7 +115,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 21
      - The CGA's common-mode ramp at power-up reached the detector, so LimGm attacked and the receiver woke 3 dB under the maximum-gain clamp.
      - risks bits at 0.5 mV
-     - The startup testbench now judges the idle gain against the gain at the clamp. A start-up timer in the peak detector belongs to its rebuild, which is not yet in the receiver.
+     - A timer in the peak detector holds vpk low and its charge mirror off until the bias has run long enough (2.8 to 4.0 us after the ramp in the peakdet runs), and the startup testbench judges the idle gain against the gain at the clamp.
      - ``idle_gain`` (startup.idle_gap_db, the gain at the clamp from the operating point against the gain read after the ramp) at every corner
    * - 22
      - The vref follower had 34 kohm of output resistance, more than Rz.
@@ -135,8 +135,8 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 25
      - MRS, MBL and MRI were longer than 10 um, and four load devices were single fingers wider than 10 um.
      - risks every figure of those cells
-     - Fixed in the VGA stage, the CGA, LimGm and the ASK detector. The first cut's peak detector, still in the receiver, keeps MLPA, MLPB, MLNA and MLNB as single 16 um fingers, MRI at L = 12 um and MBL at L = 20 um.
-     - a read of the leaf netlists
+     - Every MOS device of every leaf netlist has L of 10 um or less and fingers of 10 um or less.
+     - a scan of the leaf netlists for L and finger width
    * - 26
      - The regulation preset came from tt, and at slow_hot the level never stood above its final value, so the figure was the preset's.
      - blocks honest regulation figures
@@ -190,7 +190,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 36
      - A shorter hold or slower charging turns the peak into an average.
      - blocks peak_error, risks mismatch
-     - Fast charging always, and the bleed's mean droop cancelled by a replica of the bleed in the reference branch. This belongs to the peak detector's rebuild, which is not yet in the receiver.
+     - The rectifier steers seven current units, about six times the bleed, into a mirror on vpk, and five bleed units on the reference side cover the mean droop.
      - ``peak_error`` at every corner, ``mismatch``
    * - 37
      - The vcm rule checked the detector's tail but not LimGm's input device at vpk = vcm + 300 mV.
@@ -200,7 +200,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 38
      - A hold-off tied to bias start-up ended before the detector settled, leaving the gain 2.3 dB under the clamp.
      - risks the idle-gain row, bits at 0.5 mV
-     - The idle gain is judged against the clamp at every corner. The peak detector's start-up timer belongs to its rebuild, which is not yet in the receiver.
+     - The peak detector's timer ends 2.8 to 4.0 us after the ramp in the peakdet runs, and the idle gain is judged against the clamp at every corner.
      - ``idle_gain`` at every corner, ``bits`` at 0.5 mV
    * - 39
      - Four corners of the first cut's testbenches with the agreement runs reach most of the CPU that 30 minutes on 8 cores give.

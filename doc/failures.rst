@@ -69,6 +69,39 @@ Offset of 40 to 60 mV with no signal
 Rectifier conducting between peaks
    The catch device first let the rectifier diode conduct about 80 nA, more than the 65 nA bleed. Its replica diode is now 20 times wider.
 
+Current-mode rectifier too slow for the peaks
+   The first rebuild drove the rectifier diode node (about 40 fF) from 17 to 33 uS of stage-1 transconductance, which cannot move it within a 5 ns carrier peak, so vpk read 24 to 32% low. The detector now has voltage gain ahead of a bounded current switch.
+
+Degenerated pairs at 150 mV
+   A degenerated pair that stays linear to 150 mV has its transconductance stuck near I / 0.3 V. The input pairs are now offset-centred, three devices in series against three in parallel, so each balances near 0.09 to 0.14 V, with about three times the transconductance per uA.
+
+Common mode creeping through NMOS stages
+   Resistor-loaded NMOS stages in cascade raised the common mode at each stage, which left no room for a second stage at 105 C. Followers and a PMOS gain stage whose loads sit on a diode replace them.
+
+Gain loads from rhigh
+   rhigh's corner spread of 25% and its -0.23%/K made the detector soft at hot and bcs (+9%). The loads are rppd segments, and the stage currents are PTAT referred to the same segment, so the gains are resistor ratios.
+
+Slow mirror node
+   With 1 um mirror devices the detector loop's margin fell to 42 degrees. 2/0.5 um devices give 61.8 degrees at worst.
+
+Sinks at different drain voltages
+   Sinks at 0.2 V and 0.8 V shifted their ratio by 30%, so the charge-to-bleed ratio ran from 5.3 to 6.3. The sinks are cascoded and built from 10 um units.
+
+Droop resistor in the reference gates
+   A droop resistor in series with the reference gates made a pole with their capacitance and cut the margin to 25 to 42 degrees. The bleed replica is now a current into the stage-1 load.
+
+Net name collision
+   The timer's net collided with a stage-1 net of the same name, which gave -7 to -11% of error. The net is renamed.
+
+Loop break with an inductor
+   A 1 GH inductor loop break gave meaningless loop gain above 5 MHz in the detector's stability run. A 1 Gohm and 1 F low-pass with a unity buffer replaces it. The CGA part of the stability testbench still uses the inductor.
+
+Ringing from the carrier's first zero crossing
+   A carrier that starts at a zero crossing charges the 3 pF couplings, and the first peaks come out 2 to 3% larger, which read as ringing. The testbench carrier now starts at a crest.
+
+Hot crossings
+   At fast_hot_low_wcs and slow_hot_high_bcs the peak error reads +4.7% and +3.5%, because at 105 C the rectifier turns on over a wider input range and the stage gain is about 25% lower, so partial conduction before the peak charges vpk above it. Constant bias gave +9.1 and +9.9%, the PTAT bias of the committed version gives +4.7 and +3.5%, and six charge units instead of seven brought both within 2.3% but pushed slow_cold to -2.6%, so it was not kept.
+
 Storage unit
 ------------
 
