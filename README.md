@@ -33,6 +33,12 @@ The figures below come from the schematic (xschem netlists with estimated wire l
 | power, power_low | bits | 0.69 mW (0.82 mW at fast_cold, where they are not judged) | tt | at most 1.2 mW (0.8 mW) | yes |
 | rise_settle, rise_undershoot, attack | rise | refused at slow_cold: the output is 1.05 dB from the setpoint at the step | slow_cold | 30 us, 1 dB, 1 dB/us | no |
 | release | release, from 5 and 50 mV | refused at slow_cold: the output is 1.40 dB from the setpoint at the step | slow_cold | 0.032 to 0.0625 dB/us | no |
+| peak_error (own) | peakdet | +1.64% at fast_cold | all four | within 3% | yes |
+| peak_ringing (own) | peakdet | 0.11% at fast_cold | all four | at most 1% | yes |
+| hold_time_constant (own) | peakdet | 0.85 us at slow_hot | all four | at most 1 us | yes |
+| peakdet_stability | stability | 59.7 deg at fast_cold | all four | at least 45 deg | yes |
+| cga_stability | stability | 88.3 deg at fast_cold | all four | at least 45 deg | yes |
+| startup, idle_gain (own) | startup | 3.76 us, -0.06 dB at slow_hot | slow_hot | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 62.8 dB at slow_hot; refused at slow_cold | all four | at least 50 dB | no |
 | one_zero_ratio (own) | bits, 0.5 and 50 mV | 10.1 dB at fast_cold, 0.2 dB at slow_cold | all four | 11 to 13 dB | no |
 | preamble_level (own) | bits | +14.7 dB at slow_hot, 50 mV | all four | within 1 dB | no |
@@ -51,9 +57,9 @@ The figures below come from the schematic (xschem netlists with estimated wire l
 | vga_bandwidth (own) | vga_stage | 37.0 MHz at slow_hot | all four | at least 30 MHz | yes |
 | vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | all four | at most 8 nV/rtHz | no |
 
-The limgm, bias and vga figures come from runs of commit 1343560 (the same LimGm and bias sources), and the askdet and comparator figures at slow_cold and fast_cold from the runs that closed those blocks. The rise, release, mismatch, startup, stability, peakdet and cga runs at every corner had not finished when this table was written; their last complete figures are in the first cut's pending reasons.
+The limgm, bias and vga figures come from runs of commit 1343560 (the same LimGm and bias sources), and the askdet and comparator figures at slow_cold and fast_cold from the runs that closed those blocks. The peakdet and stability figures come from runs of commit d140208. The rise and release runs at tt, slow_hot and fast_cold, the mismatch run, and the cga, askdet, comparator and vga_stage runs of these sources at every corner had not finished when this table was written.
 
-The first cut's peak detector is still in the receiver. At slow_cold it cannot lift vpk far enough above vset at 1.08 V, so LimGm attacks at about 1 dB/us instead of its 3.7 dB/us, the regulation runs are still moving when they end and the bits runs there read every bit as a one. The rebuilt detector is not in the receiver yet.
+The receiver rows (regulation to preamble_level above) come from runs with the first cut's peak detector. At slow_cold and slow_hot it could not lift vpk far enough above vset at 1.08 V, so LimGm attacked at about 1 dB/us instead of its 3.5 to 3.9 dB/us, the regulation runs there were still moving when they ended and the bits runs at slow_cold read every bit as a one. The rebuilt peak detector was merged after those runs (commit d140208), and its own rows below come from its block runs in the receiver's sources. The receiver rows have not been re-run with it, except startup at slow_hot (3.76 us, idle gain 0.06 dB from the clamp).
 
 ## CPU time
 
