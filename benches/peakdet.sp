@@ -1,5 +1,6 @@
 * peakdet: no carrier, then 150 mV at 10 MHz, then the hold decay; a second detector on a ramped supply for the power-up hold
 .include spice/wireloads.spice
+.include benches/limgm_load.spice
 
 .param amp=0.15 fc=10meg tstart=1u tstop=6.025u
 
@@ -22,20 +23,9 @@ xpk inp inn vcm vpk vpk ib vdd 0 peakdet
 xwire vpk 0 wire_signal
 
 * LimGm loads vpk as in the receiver; its supply is kept out of idd
-vddl vddl 0 {vdd}
 vsetsrc vsetsrc 0 0.80
 rset vsetsrc vset 10k
-iblim vddl iblim dc 5u
-iptat vddl iptat dc 1u
-rt2 vddl trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
-vst vst 0 0.70
-xlim vpk vset vst vref trim0 trim1 trim2 iptat iblim la1 lb1 la2 lb2 vddl 0 limgm
-xda1 la1 la1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xda2 la2 la2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xdb2 lb2 lb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xload vpk vset limgm_load
 
 * power-up copy: supply, vcm and ib ramp from zero in 1 us, no carrier
 vddr vddr 0 pwl(0 0 1u {vdd})

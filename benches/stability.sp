@@ -1,5 +1,6 @@
 * stability: loop gains of the CGA replica loop and of the peak detector, each broken at a pin
 .include spice/wireloads.spice
+.include benches/limgm_load.spice
 * The rectifier is held by a sink on vpk, in addition to its own bleed. At 150 mV a carrier peak
 * charges at about 0.3 uA (conduction), and the full charge current is 0.5 to 0.77 uA over the
 * corners, so the slew point is 0.45 uA, 90 % of the smallest.
@@ -28,19 +29,8 @@ isink vpk 0 {conduction}
 xwire vpk 0 wire_signal
 
 * LimGm loads vpk as in the receiver
-vddl vddl 0 {vdd}
 vvset vset 0 0.80
-iblim vddl iblim 5u
-iptat vddl iptat 1u
-rt2 vddl trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
-vst vst 0 0.70
-xlim vpk vset vst vref trim0 trim1 trim2 iptat iblim la1 lb1 la2 lb2 vddl 0 limgm
-xda1 la1 la1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xda2 la2 la2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xdb2 lb2 lb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xload vpk vset limgm_load
 
 * loop broken at vfb: the DC level comes through a 1 Gohm, 1 F low-pass and a unity buffer.
 * A 1 GH series inductor here left the matrix so badly scaled that the loop gain above 5 MHz was noise.

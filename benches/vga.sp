@@ -5,11 +5,14 @@
 vsup vdd 0 {vdd}
 vvcm vcm 0 0.65
 vvset vset 0 0.80
-iptat 0 iptat 1u
-iib1 0 ib1 5u
-iib2 0 ib2 5u
-iib3 0 ib3 5u
-iib4 0 ib4 5u
+
+* bias from the bias cell, so that iptat and the clamp span are the receiver's
+bibias 0 ibias i = 10u * min(1, v(vdd) / {vdd})
+ribias ibias 0 1meg
+xbias ibias ib1 ib2 ib4 bpk ib3 bask bcmp iptat vdd 0 bias
+xlpk bpk bpk 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlask bask bask 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xlcmp bcmp bcmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * control generator, vst driven through 10 Mohm so that the clamps bound it
 xlim vcm vset vst vref 0 0 vdd iptat ib3 ictl1a ictl1b ictl2a ictl2b vdd 0 limgm

@@ -236,3 +236,10 @@ CGA loop margin measured twice
 
 Idle gain probe near the setpoint
    A 0.1 mV probe gave about 90 mV at the output at maximum gain, close enough to the setpoint for the peak detector's small-signal offset to start the attack. The probe is now 0.02 mV. The idle gain read the same (58.9 dB at tt), so the 3 dB shortfall against the maximum-gain clamp has another cause, not found yet.
+
+Gain law read with an ideal PTAT current
+   The vga testbench fed LimGm's control generator an ideal 1 uA for iptat, while the bias cell gives 0.55 to 0.95 uA, so the clamp span was up to 18% wider than in the receiver. At slow_cold one sweep point landed at vst 0.339 V between neighbours at 0.471 and 0.571 V, and the measurement refused the run. The testbench now takes every bias from the bias cell as the receiver does, and the range reads 59.8 to 64.5 dB over the four corners with a monotonic law.
+
+Operating point at a ramped supply
+   The startup testbench's gain at the clamp came out near zero, because ngspice takes a PWL source's time-zero value for a standalone operating point and so found the receiver at vdd = 0. The supply source now has a DC value for the operating point, and its transient still starts from the ramp. A one-interval ``ac lin 2`` also wrote a single row, so the sweep has three points.
+
