@@ -57,7 +57,7 @@ The figures below come from the schematic (xschem netlists with estimated wire l
 | vga_bandwidth (own) | vga_stage | 37.0 MHz at slow_hot | all four | at least 30 MHz | yes |
 | vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | all four | at most 8 nV/rtHz | no |
 
-The limgm and bias figures come from runs of commit 1343560 (the same LimGm, bias and VGA sources), the vga figures from runs of the vga testbench fed by the bias cell (commit after 2640b10), the vga_stage figures from runs of the VGA stage of commit 866358b, the askdet and comparator figures at tt and slow_hot from runs of commit 482cc6b and at slow_cold and fast_cold from the runs that closed those blocks on the same sources, and the peakdet and stability figures from runs of commit d140208. The rise and release runs at tt, slow_hot and fast_cold and the mismatch run had not finished when the rest of this table was written.
+The limgm and bias figures come from runs of commit 1343560 (the same LimGm, bias and VGA sources), the vga figures from runs of the vga testbench fed by the bias cell (commit dbd7353), the vga_stage figures from runs of the VGA stage of commit 866358b, the askdet and comparator figures at tt and slow_hot from runs of commit 482cc6b and at slow_cold and fast_cold from the runs that closed those blocks on the same sources, and the peakdet and stability figures from runs of commit d140208. The rise and release runs at tt, slow_hot and fast_cold and the mismatch run had not finished when the rest of this table was written.
 
 The receiver rows (regulation to preamble_level above) come from runs with the first cut's peak detector. At slow_cold and slow_hot it could not lift vpk far enough above vset at 1.08 V, so LimGm attacked at about 1 dB/us instead of its 3.5 to 3.9 dB/us, the regulation runs there were still moving when they ended and the bits runs at slow_cold read every bit as a one. The rebuilt peak detector was merged after those runs (commit d140208), and its own rows below come from its block runs in the receiver's sources. The receiver rows have not been re-run with it, except startup at slow_hot (3.76 us, idle gain 0.06 dB from the clamp) and regulation at tt, which reads +0.67 dB at 5 mV and is still moving at 26 us at 50 mV.
 
