@@ -14,12 +14,14 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem needs a .xschem folder in HOME, and a memory undo buffer when many start at once
-build/xschem/%.spice: xschem/%.sch
+# xschem needs a .xschem folder in HOME, and a memory undo buffer when many start at once.
+# Parallel unit devices are merged into m = count, one model evaluation each.
+build/xschem/%.spice: xschem/%.sch xschem/merge_parallel.py
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+	$(PYTHON) xschem/merge_parallel.py $@ || { rm -f $@; exit 1; }
 
 typical: netlists
 	signoff sim $(CONFIG) bits --corner tt

@@ -18,13 +18,13 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * references, ibias, the trim level and the load supply follow the supply, ramped or not
-bvcm vcmsource 0 v = 0.65 * min(1, v(vdd) / {vdd})
+bvcm vcmsource 0 v = 0.65 * v(vdd) / {vdd}
 rvcm vcmsource vcm 10k
-bvset vsetsource 0 v = 0.80 * min(1, v(vdd) / {vdd})
+bvset vsetsource 0 v = 0.80 * v(vdd) / {vdd}
 rvset vsetsource vset 10k
-bvth vthsource 0 v = 0.71 * min(1, v(vdd) / {vdd})
+bvth vthsource 0 v = 0.71 * v(vdd) / {vdd}
 rvth vthsource vth 10k
-bibias 0 ibias i = 10u * min(1, v(vdd) / {vdd})
+bibias 0 ibias i = 10u * v(vdd) / {vdd}
 ribias ibias 0 1meg
 
 * trim code 100, from a source of its own so that it stays out of the power figure

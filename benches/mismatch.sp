@@ -23,7 +23,9 @@ xcpl cp cn inp inn vcm 0 coupling
 xpk inp inn vcm vpk vpk ibpk vdd 0 peakdet
 .ic v(vpk)=0.65
 
-vst vst 0 0.66
+* vst held between the clamps, so neither clamp adds to the current read
+bmid vstmid 0 v = 0.5 * (v(xlim.vtop) + v(xlim.vbot))
+vst vst vstmid 0
 xlim vpk vset vst vref trim0 trim1 trim2 iptat iblim la1 lb1 la2 lb2 vdd 0 limgm
 xda1 la1 la1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xdb1 lb1 lb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1

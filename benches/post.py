@@ -18,7 +18,8 @@ LATENCY = 1.0e-6
 LAST_ONE_END = 37e-6
 ZEROS = (37.02e-6, 53e-6)
 RISE_STEP = 15e-6
-RELEASE_STEP = 20e-6
+RELEASE_STEP = 26e-6
+RELEASE_FIT = (4e-6, 24e-6)
 STILL_DB_PER_US = 0.005
 OVERSHOOT_FIRST_DB = 3.0
 RAMP_END = 1e-6
@@ -26,7 +27,7 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"regulation": 26e-6, "bits": 86e-6, "rise": 50e-6, "release": 60e-6, "startup": 22e-6}
+STOP = {"bits": 86e-6, "rise": 32e-6, "release": 50e-6, "startup": 22e-6}
 DETECTOR_WINDOW = (15e-6, 20e-6)
 
 
@@ -65,8 +66,24 @@ def output_levels(data):
     return stamps, amplitude, measure.level_db(np.maximum(amplitude, 1e-6))
 
 
+def regulation_stop(amplitude_mv):
+    """Stop time of a regulation run, as regulation.sp's stop_time."""
+    return 14e-6 + 16e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
+
+
+def amplitude_mv():
+    try:
+        value = float(os.environ["SIGNOFF_AMP_MV"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_AMP_MV is missing or garbled") from error
+    if value <= 0:
+        raise MeasureError(f"amplitude {value} mV is not positive")
+    return value
+
+
 def regulation(folder):
-    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=STOP["regulation"])
+    stop_time = regulation_stop(amplitude_mv())
+    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=stop_time)
     stamps, amplitude, level = output_levels(data)
     stop = stamps[-1]
 
@@ -140,7 +157,7 @@ def release(folder):
     data = measure.read_wrdata(folder / "release.dat", ["v(outp)", "v(outn)"], end=STOP["release"])
     stamps, _, level = output_levels(data)
     acquired(stamps, level, RELEASE_STEP)
-    rate = measure.fitted_slope(stamps, level, RELEASE_STEP + 5e-6, RELEASE_STEP + 40e-6) * 1e-6
+    rate = measure.fitted_slope(stamps, level, RELEASE_STEP + RELEASE_FIT[0], RELEASE_STEP + RELEASE_FIT[1]) * 1e-6
     return {"rate_db_per_us": rate}
 
 

@@ -5,13 +5,16 @@
 vsup vdd 0 {vdd}
 venv env 0 {amp_mv * 1e-3}
 
+* a larger input sheds more gain from the clamp, so it runs longer (post.py uses the same law)
+.csparam stop_time = {14e-6 + 16e-6 * log10(amp_mv / 0.2) / log10(250)}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outp) v(outn)
-tran 2n 26u 0 2n
+tran 2n $&stop_time 0 2n
 wrdata regulation.dat v(outp) v(outn)
 .endc
 .end

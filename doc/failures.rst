@@ -99,6 +99,9 @@ Loop break with an inductor
 Ringing from the carrier's first zero crossing
    A carrier that starts at a zero crossing charges the 3 pF couplings, and the first peaks come out 2 to 3% larger, which read as ringing. The testbench carrier now starts at a crest.
 
+Power-up timer outlasting the bias
+   The 0.3 pF timer released vpk 4 to 5.5 us after the supply ramp, while the bias and LimGm's control generator have settled by 3 us at every corner, so up to 2.5 us of the preamble went unused. The timer capacitor is now 0.15 pF, which ends the hold about 2 us after ib starts to flow.
+
 Hot crossings
    At fast_hot_low_wcs and slow_hot_high_bcs the peak error reads +4.7% and +3.5%, because at 105 C the rectifier turns on over a wider input range and the stage gain is about 25% lower, so partial conduction before the peak charges vpk above it. Constant bias gave +9.1 and +9.9%, the PTAT bias of the committed version gives +4.7 and +3.5%, and six charge units instead of seven brought both within 2.3% but pushed slow_cold to -2.6%, so it was not kept.
 
@@ -155,6 +158,12 @@ Gain law spread
 
 PTAT core starting from leakage
    In simulation the core escaped its zero state from leakage alone, so a missing start-up device went unseen. MN7 holds the core's gate node low while the kick is high, so that at 27 C on the 1 us ramp the core needs MN6 to start. On the 1 ms ramp, and at 105 C on either ramp, the core still starts without MN6, so only the fast-ramp figure catches an open start-up device.
+
+Cascode bias with a zero-current state
+   The cascode gate vcn took its current from a mirror of pf, and pf's current passed through a cascode biased by vcn, so the pair had a stable state with no current. At slow_cold after a 1 us supply ramp vtop stayed at 0.11 V and the receiver never left the top clamp, which the block testbench did not show because it starts from its operating point. vcn now gets its current from two uncascoded u0 units and a diode of its own (MCS0, MCS1, MCSD), and vtop settles 2 us after the ramp at every corner.
+
+Top clamp past the knee of the gain law
+   With the top clamp five segments above vmid, the last 50 to 90 mV of vst below the clamp moved the gain by only 4 to 10 dB, because the VGA approaches its maximum gain softly. The 50 mV acquisition spent 5 to 7 us of the preamble there. The clamp now sits three segments above vmid, which costs 0.8 to 3.4 dB of maximum gain and leaves at least 4.7 dB above what 0.5 mV needs.
 
 Rate spread over the corners
    The release runs from 0.0356 to 0.0571 dB/us over the four corners, a spread of 1.60 against 1.5. The rppd and MIM corners move together (both high at wcs), so 1/(R C) alone spans 1.49 and any residual tracking error takes it past 1.5. Cascoding the PTAT core, running the control pair at the core's density with cascoded unit mirrors, and removing the sink leakage were tried in turn. Both rate windows are still met at every corner.
@@ -227,6 +236,9 @@ Parameters inside control blocks
 
 Mismatch ramp too narrow
    The first mismatch testbench ramped the amplitude from 130 to 175 mV, so at tt 3 of 30 samples crossed the setpoint outside the ramp and gave no figure. The ramp now runs from 105 to 210 mV over 40 us, at about the same slope, so a sample that misses by up to 2.9 dB still prints its error.
+
+Mismatch setpoint read above the top clamp
+   The mismatch testbench held vst at 0.66 V, above vtop at slow_cold (0.56 V, and 0.54 V once the top clamp moved down), so the clamp pair sank current into the reading and moved the zero crossing that defines the setpoint. vst is now held halfway between vbot and vtop of the LimGm under test. The setpoint measurement itself is unchanged.
 
 One failed figure hiding the others
    The rise and stability post scripts stopped at the first figure that could not be measured, so a run that never settled printed neither its undershoot nor its attack rate. Each figure is now measured on its own, a failed one is left unprinted (its row reads as not measured), and the script fails only when nothing was measured.

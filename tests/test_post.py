@@ -28,57 +28,87 @@ def acquisition(final_db, stop=26e-6, start_db=8.0, rate_db_per_us=4.0):
     return amplitude
 
 
-def test_regulation_reads_level_both_signs(tmp_path):
-    write_output(tmp_path, "regulation.dat", acquisition(1.2), 26e-6)
+@pytest.fixture
+def five_millivolts(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
+    return post.regulation_stop(5)
+
+
+def test_regulation_stop_grows_with_the_amplitude():
+    assert post.regulation_stop(0.2) == pytest.approx(14e-6)
+    assert post.regulation_stop(50) == pytest.approx(30e-6)
+    assert post.regulation_stop(5) == pytest.approx(23.33e-6, rel=1e-3)
+
+
+def test_regulation_reads_level_both_signs(tmp_path, five_millivolts):
+    write_output(tmp_path, "regulation.dat", acquisition(1.2), five_millivolts)
     figures = post.regulation(tmp_path)
     assert figures["error_db"] == pytest.approx(1.2, abs=0.02)
     assert figures["level_db"] == pytest.approx(1.2, abs=0.02)
-    write_output(tmp_path, "regulation.dat", acquisition(-1.2), 26e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(-1.2), five_millivolts)
     assert post.regulation(tmp_path)["level_db"] == pytest.approx(-1.2, abs=0.02)
 
 
-def test_regulation_refuses_a_moving_level(tmp_path):
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), 26e-6)
+def test_regulation_refuses_a_moving_level(tmp_path, five_millivolts):
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), five_millivolts)
     with pytest.raises(MeasureError):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_slow_creep_from_below(tmp_path):
+def test_regulation_refuses_a_slow_creep_from_below(tmp_path, five_millivolts):
     # the first cut's slow_hot case: -1.75 dB climbing at 0.009 dB/us
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), 26e-6)
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), five_millivolts)
     with pytest.raises(MeasureError, match="still moving"):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_level_that_never_stood_above(tmp_path):
-    write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), 26e-6)
+def test_regulation_refuses_a_level_that_never_stood_above(tmp_path, five_millivolts):
+    write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), five_millivolts)
     with pytest.raises(MeasureError, match="above its final value"):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_short_record(tmp_path):
-    write_output(tmp_path, "regulation.dat", acquisition(0.5), 20e-6)
+def test_regulation_refuses_a_short_record(tmp_path, five_millivolts):
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), five_millivolts - 2e-6)
     with pytest.raises(MeasureError, match="record ends"):
         post.regulation(tmp_path)
 
 
-def test_missing_waveform_fails(tmp_path):
+def test_missing_waveform_fails(tmp_path, five_millivolts):
     with pytest.raises(MeasureError):
         post.regulation(tmp_path)
 
 
+@pytest.mark.parametrize("amplitude", [None, "five", "-5"])
+def test_regulation_needs_its_amplitude(tmp_path, monkeypatch, amplitude):
+    if amplitude is None:
+        monkeypatch.delenv("SIGNOFF_AMP_MV", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), 30e-6)
+    with pytest.raises(MeasureError, match="amplitude|SIGNOFF_AMP_MV"):
+        post.regulation(tmp_path)
+
+
+def test_regulation_record_past_its_stop_reads_to_the_end(tmp_path, monkeypatch):
+    # a 0.2 mV run stops at 14 us, so its still window is 8 to 14 us
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.2")
+    write_output(tmp_path, "regulation.dat", acquisition(-0.8, start_db=4.0), 14e-6)
+    assert post.regulation(tmp_path)["level_db"] == pytest.approx(-0.8, abs=0.02)
+
+
 def test_release_rate_from_ramp(tmp_path):
-    level = lambda t: np.where(t < 20e-6, 0.150, 0.015 * 10 ** (0.043 * (t - 20e-6) / 1e-6 / 20))
-    write_output(tmp_path, "release.dat", level, 60e-6)
+    level = lambda t: np.where(t < 26e-6, 0.150, 0.015 * 10 ** (0.043 * (t - 26e-6) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, 50e-6)
     assert post.release(tmp_path)["rate_db_per_us"] == pytest.approx(0.043, rel=0.05)
-    level = lambda t: np.where(t < 20e-6, 0.150, 0.015 * 10 ** (0.060 * (t - 20e-6) / 1e-6 / 20))
-    write_output(tmp_path, "release.dat", level, 60e-6)
+    level = lambda t: np.where(t < 26e-6, 0.150, 0.015 * 10 ** (0.060 * (t - 26e-6) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, 50e-6)
     assert post.release(tmp_path)["rate_db_per_us"] == pytest.approx(0.060, rel=0.05)
 
 
 def test_release_refuses_a_step_before_acquisition(tmp_path):
-    level = lambda t: np.where(t < 20e-6, 0.150 * 10 ** (3 / 20), 0.015 * 10 ** (0.043 * (t - 20e-6) / 1e-6 / 20))
-    write_output(tmp_path, "release.dat", level, 60e-6)
+    level = lambda t: np.where(t < 26e-6, 0.150 * 10 ** (3 / 20), 0.015 * 10 ** (0.043 * (t - 26e-6) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, 50e-6)
     with pytest.raises(MeasureError, match="before the step"):
         post.release(tmp_path)
 
@@ -101,7 +131,7 @@ def test_bits_count_a_stuck_output(tmp_path, monkeypatch):
 
 def test_rise_keeps_the_figures_it_can_measure(tmp_path, capsys, monkeypatch):
     level = lambda t: np.where(t < 15e-6, 0.150, 0.150 * 10 ** (np.maximum(20 - 4 * (t - 15e-6) / 1e-6, 3) / 20))
-    write_output(tmp_path, "rise.dat", level, 50e-6)
+    write_output(tmp_path, "rise.dat", level, 32e-6)
     figures = post.rise(tmp_path)
     assert isinstance(figures["settle_us"], MeasureError)
     assert figures["attack_db_per_us"] == pytest.approx(4.0, rel=0.05)
@@ -143,7 +173,7 @@ def test_worst_takes_either_order_and_passes_errors_on():
 
 def test_rise_refuses_a_step_before_acquisition(tmp_path):
     level = lambda t: 0.150 * 10 ** (np.where(t < 15e-6, -4.0, np.maximum(16 - 4 * (t - 15e-6) / 1e-6, 0)) / 20)
-    write_output(tmp_path, "rise.dat", level, 50e-6)
+    write_output(tmp_path, "rise.dat", level, 32e-6)
     with pytest.raises(MeasureError, match="before the step"):
         post.rise(tmp_path)
 
