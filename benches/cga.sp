@@ -1,4 +1,5 @@
 * cga block testbench: gain, bandwidth, linearity and start-up of the replica loop
+.include spice/detector_coupling.spice
 
 .param amp=1m tramp=1u
 
@@ -23,7 +24,7 @@ cpinp outp 0 0.5p
 cpinn outn 0 0.5p
 cwp outp 0 30f
 cwn outn 0 30f
-xpk outp outn pkp pkn vcm 0 coupling
+xpk outp outn pkp pkn vcm 0 detector_coupling
 xask outp outn askp askn vcm 0 coupling
 vcm vcm 0 0.65
 cpkp pkp 0 50f

@@ -1,4 +1,5 @@
 Surga limgm testbench
+.include spice/detector_coupling.spice
 
 .include spice/wireloads.spice
 .include spice/vga.spice
@@ -85,7 +86,7 @@ bcp sp3 0 v = 0.5 * (v(env1) + v(env2)) * sin(2 * pi * {fc} * time)
 bcn sn3 0 v = -v(sp3)
 rsp3 sp3 cp3 500
 rsn3 sn3 cn3 500
-xcpl3 cp3 cn3 pkp3 pkn3 vcm3 0 coupling
+xcpl3 cp3 cn3 pkp3 pkn3 vcm3 0 detector_coupling
 xpk3 pkp3 pkn3 vcm3 vpk3 vpk3 ibpk3 vdd3 0 peakdet
 .ic v(vpk3)=0.65
 vst3 vst3 0 0.55

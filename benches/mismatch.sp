@@ -1,4 +1,5 @@
 * mismatch: setpoint from the zero crossing of LimGm's average current
+.include spice/detector_coupling.spice
 
 .param fc=10meg
 
@@ -14,12 +15,12 @@ rt2 vdd trim2 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
-* slow amplitude ramp through the setpoint, -2.6 to +2.9 dB
-bp sp 0 v = pwl(time, 0, 0.105, 2u, 0.105, 42u, 0.21) * 0.5 * sin(2*pi*{fc}*time)
+* slow amplitude ramp through the setpoint, -1.5 to +2.0 dB
+bp sp 0 v = pwl(time, 0, 0.126, 2u, 0.126, 26u, 0.189) * 0.5 * sin(2*pi*{fc}*time)
 bn sn 0 v = -v(sp)
 rsp sp cp 500
 rsn sn cn 500
-xcpl cp cn inp inn vcm 0 coupling
+xcpl cp cn inp inn vcm 0 detector_coupling
 xpk inp inn vcm vpk vpk ibpk vdd 0 peakdet
 .ic v(vpk)=0.65
 
@@ -40,11 +41,11 @@ cav avg 0 0.5p
 .control
 set num_threads=1
 save v(avg) v(vpk)
-tran 1n 42u
+tran 1n 26u
 let tcross = -1
 meas tran tcross when v(avg)=0 fall=last from=3u
 if tcross > 3e-6
-  let acr = 0.105 + (tcross - 2e-6) * 0.105 / 40e-6
+  let acr = 0.126 + (tcross - 2e-6) * 0.063 / 24e-6
   let error_db = abs(20 * log10(acr / 0.15))
   echo "error_db = $&error_db"
 end

@@ -1,4 +1,5 @@
 * noise: input-referred noise and noise bandwidth of the chain at maximum gain
+.include spice/detector_coupling.spice
 .include spice/wireloads.spice
 .include spice/vga.spice
 
@@ -26,7 +27,7 @@ xc23 a2p a2n v3p v3n vb3 0 coupling
 xcga v3p v3n outp outn vb3 ib4 loop loop vdd 0 cga
 coutp outp 0 0.5p
 coutn outn 0 0.5p
-xcpk outp outn pkp pkn vcm 0 coupling
+xcpk outp outn pkp pkn vcm 0 detector_coupling
 cpkp pkp 0 50f
 cpkn pkn 0 50f
 

@@ -1,4 +1,5 @@
 * peakdet: no carrier, then 150 mV at 10 MHz, then the hold decay; a second detector on a ramped supply for the power-up hold
+.include spice/detector_coupling.spice
 .include spice/wireloads.spice
 .include benches/limgm_load.spice
 
@@ -17,7 +18,7 @@ bp sp 0 v = {amp/2} * cos(2*pi*{fc}*(time-{tstart})) * (time > {tstart} && time 
 bn sn 0 v = -v(sp)
 rsp sp cp 500
 rsn sn cn 500
-xcpl cp cn inp inn vcm 0 coupling
+xcpl cp cn inp inn vcm 0 detector_coupling
 
 xpk inp inn vcm vpk vpk ib vdd 0 peakdet
 xwire vpk 0 wire_signal
@@ -34,7 +35,7 @@ rcmr vcmrsrc vcmr 10k
 bibr vddr ibr i = 5u * v(vddr) / {vdd}
 rspr cpr 0 500
 rsnr cnr 0 500
-xcplr cpr cnr inpr innr vcmr 0 coupling
+xcplr cpr cnr inpr innr vcmr 0 detector_coupling
 xpkr inpr innr vcmr vpkr vpkr ibr vddr 0 peakdet
 xwirer vpkr 0 wire_signal
 

@@ -238,7 +238,7 @@ Mismatch ramp too narrow
    The first mismatch testbench ramped the amplitude from 130 to 175 mV, so at tt 3 of 30 samples crossed the setpoint outside the ramp and gave no figure. The ramp now runs from 105 to 210 mV over 40 us, at about the same slope, so a sample that misses by up to 2.9 dB still prints its error.
 
 Mismatch setpoint read above the top clamp
-   The mismatch testbench held vst at 0.66 V, above vtop at slow_cold (0.56 V, and 0.54 V once the top clamp moved down), so the clamp pair sank current into the reading and moved the zero crossing that defines the setpoint. vst is now held halfway between vbot and vtop of the LimGm under test. The setpoint measurement itself is unchanged.
+   The mismatch testbench held vst at 0.66 V, above vtop at slow_cold (0.56 V, and 0.54 V once the top clamp moved down), so the clamp pair sank current into the reading and moved the zero crossing that defines the setpoint. vst is now held halfway between vbot and vtop of the LimGm under test. The setpoint measurement itself is unchanged, and its amplitude ramp now spans -1.5 to +2.0 dB at the same slope, so a sample that misses by up to 1.5 dB still prints its error.
 
 One failed figure hiding the others
    The rise and stability post scripts stopped at the first figure that could not be measured, so a run that never settled printed neither its undershoot nor its attack rate. Each figure is now measured on its own, a failed one is left unprinted (its row reads as not measured), and the script fails only when nothing was measured.

@@ -3,6 +3,7 @@
 .include wireloads.spice
 .include vga.spice
 .include core.spice
+.include detector_coupling.spice
 
 .subckt surga inp inn outp outn data vcm vset vth ibias trim0 trim1 trim2 vdd vss
 xbias ibias ib_vga1 ib_vga2 ib_cga ib_pk ib_lim ib_ask ib_cmp iptat vdd vss bias
@@ -13,7 +14,7 @@ xc23 a2p a2n v3p v3n vb3 vss coupling
 xcga v3p v3n outp outn vb3 ib_cga cgaloop cgaloop vdd vss cga
 
 * gain loop
-xcpk outp outn pkp pkn vcm vss coupling
+xcpk outp outn pkp pkn vcm vss detector_coupling
 xcore pkp pkn vcm vset vpk vst trim0 trim1 trim2 iptat ib_pk ib_lim ictl1a ictl1b ictl2a ictl2b vdd vss core
 
 * data path
