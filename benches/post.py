@@ -68,7 +68,7 @@ def output_levels(data):
 
 def regulation_stop(amplitude_mv):
     """Stop time of a regulation run, as regulation.sp's stop_time."""
-    return 14e-6 + 16e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
+    return 26e-6 + 4e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
 
 
 def amplitude_mv():

@@ -35,9 +35,9 @@ def five_millivolts(monkeypatch):
 
 
 def test_regulation_stop_grows_with_the_amplitude():
-    assert post.regulation_stop(0.2) == pytest.approx(14e-6)
+    assert post.regulation_stop(0.2) == pytest.approx(26e-6)
     assert post.regulation_stop(50) == pytest.approx(30e-6)
-    assert post.regulation_stop(5) == pytest.approx(23.33e-6, rel=1e-3)
+    assert post.regulation_stop(5) == pytest.approx(28.33e-6, rel=1e-3)
 
 
 def test_regulation_reads_level_both_signs(tmp_path, five_millivolts):
@@ -91,9 +91,9 @@ def test_regulation_needs_its_amplitude(tmp_path, monkeypatch, amplitude):
 
 
 def test_regulation_record_past_its_stop_reads_to_the_end(tmp_path, monkeypatch):
-    # a 0.2 mV run stops at 14 us, so its still window is 8 to 14 us
+    # a 0.2 mV run stops at 26 us, so its still window is 20 to 26 us
     monkeypatch.setenv("SIGNOFF_AMP_MV", "0.2")
-    write_output(tmp_path, "regulation.dat", acquisition(-0.8, start_db=4.0), 14e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(-0.8, start_db=4.0), 26e-6)
     assert post.regulation(tmp_path)["level_db"] == pytest.approx(-0.8, abs=0.02)
 
 
