@@ -17,7 +17,7 @@ LATENCY = 1.0e-6
 # last one ends with its edge at 37.00 to 37.02 us, the zeros end at 53.00 us
 LAST_ONE_END = 37e-6
 ZEROS = (37.02e-6, 53e-6)
-RISE_STEP = 15e-6
+RISE_STEP = 22e-6
 RELEASE_STEP = 26e-6
 RELEASE_FIT = (4e-6, 24e-6)
 STILL_DB_PER_US = 0.005
@@ -27,7 +27,7 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"bits": 86e-6, "rise": 32e-6, "release": 50e-6, "startup": 22e-6}
+STOP = {"bits": 86e-6, "rise": 40e-6, "release": 50e-6, "startup": 22e-6}
 DETECTOR_WINDOW = (15e-6, 20e-6)
 
 
@@ -68,7 +68,7 @@ def output_levels(data):
 
 def regulation_stop(amplitude_mv):
     """Stop time of a regulation run, as regulation.sp's stop_time."""
-    return 26e-6 + 4e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
+    return 26e-6 + 10e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
 
 
 def amplitude_mv():

@@ -5,9 +5,9 @@
 vsup vdd 0 {vdd}
 venv env 0 {amp_mv * 1e-3}
 
-* The approach to the setpoint has a time constant of about 2 us near the top of the gain law,
-* and a larger input first sheds more gain from the clamp (post.py uses the same stop time)
-.csparam stop_time = {26e-6 + 4e-6 * log10(amp_mv / 0.2) / log10(250)}
+* The approach to the setpoint has a time constant of 2 to 2.5 us, and a larger input first sheds
+* more gain from the clamp, so larger inputs run longer (post.py uses the same stop time)
+.csparam stop_time = {26e-6 + 10e-6 * log10(amp_mv / 0.2) / log10(250)}
 
 .control
 set num_threads=1

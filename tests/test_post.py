@@ -36,8 +36,8 @@ def five_millivolts(monkeypatch):
 
 def test_regulation_stop_grows_with_the_amplitude():
     assert post.regulation_stop(0.2) == pytest.approx(26e-6)
-    assert post.regulation_stop(50) == pytest.approx(30e-6)
-    assert post.regulation_stop(5) == pytest.approx(28.33e-6, rel=1e-3)
+    assert post.regulation_stop(50) == pytest.approx(36e-6)
+    assert post.regulation_stop(5) == pytest.approx(31.83e-6, rel=1e-3)
 
 
 def test_regulation_reads_level_both_signs(tmp_path, five_millivolts):
@@ -130,8 +130,8 @@ def test_bits_count_a_stuck_output(tmp_path, monkeypatch):
 
 
 def test_rise_keeps_the_figures_it_can_measure(tmp_path, capsys, monkeypatch):
-    level = lambda t: np.where(t < 15e-6, 0.150, 0.150 * 10 ** (np.maximum(20 - 4 * (t - 15e-6) / 1e-6, 3) / 20))
-    write_output(tmp_path, "rise.dat", level, 32e-6)
+    level = lambda t: np.where(t < 22e-6, 0.150, 0.150 * 10 ** (np.maximum(20 - 4 * (t - 22e-6) / 1e-6, 3) / 20))
+    write_output(tmp_path, "rise.dat", level, 40e-6)
     figures = post.rise(tmp_path)
     assert isinstance(figures["settle_us"], MeasureError)
     assert figures["attack_db_per_us"] == pytest.approx(4.0, rel=0.05)
@@ -172,8 +172,8 @@ def test_worst_takes_either_order_and_passes_errors_on():
 
 
 def test_rise_refuses_a_step_before_acquisition(tmp_path):
-    level = lambda t: 0.150 * 10 ** (np.where(t < 15e-6, -4.0, np.maximum(16 - 4 * (t - 15e-6) / 1e-6, 0)) / 20)
-    write_output(tmp_path, "rise.dat", level, 32e-6)
+    level = lambda t: 0.150 * 10 ** (np.where(t < 22e-6, -4.0, np.maximum(16 - 4 * (t - 22e-6) / 1e-6, 0)) / 20)
+    write_output(tmp_path, "rise.dat", level, 40e-6)
     with pytest.raises(MeasureError, match="before the step"):
         post.rise(tmp_path)
 
