@@ -37,7 +37,7 @@ signoff: netlists
 
 # Block benches at the crossings the locked corners leave out, outside CI (make -j2 crossings)
 CROSSING_CORNERS := slow_cold_bcs fast_hot_low fast_hot_low_wcs fast_cold_wcs slow_hot_high_bcs
-BLOCK_BENCHES := peakdet limgm askdet comparator bias vga_stage cga stability vga
+BLOCK_BENCHES := peakdet limgm limgm_carrier askdet comparator bias vga_stage cga stability vga
 CROSSING_LOGS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_LOGS)
@@ -45,6 +45,7 @@ crossings: $(CROSSING_LOGS)
 
 build/crossings/%.log: $(NETLISTS)
 	@mkdir -p build/crossings
+	@test -s build/crossings/commit || git rev-parse --short HEAD > build/crossings/commit
 	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --out build/crossings/$* > $@ 2>&1 || echo "$*: run failed" >> $@
 

@@ -54,7 +54,12 @@ def main(arguments):
     if not logs:
         print(f"no crossing logs in {folder}", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    # the commit the runs started from, which make records before the first run
+    recorded = folder / "commit"
+    if recorded.exists():
+        commit = recorded.read_text().strip()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     lines = [HEADER.format(commit=commit or "unknown")]
     misses = 0
     for log in logs:

@@ -26,3 +26,11 @@ def test_rows_and_failed_runs_are_listed(tmp_path):
 
 def test_no_logs_fails(tmp_path):
     assert report.main([str(tmp_path), str(tmp_path / "out.rst")]) == 1
+
+
+def test_the_recorded_commit_is_named(tmp_path):
+    (tmp_path / "bias.fast_hot_low.log").write_text("row ptat_fast_ramp, met on the schematic: 0.7 uA (at least 0.5) at fast_hot_low\n")
+    (tmp_path / "commit").write_text("abc1234\n")
+    output = tmp_path / "crossings.rst"
+    assert report.main([str(tmp_path), str(output)]) == 0
+    assert "commit abc1234" in output.read_text()
