@@ -68,7 +68,8 @@ def output_levels(data):
 
 def regulation_stop(amplitude_mv):
     """Stop time of a regulation run, as regulation.sp's stop_time."""
-    return 26e-6 + 10e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
+    stop = 26e-6 + 10e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
+    return 1e-7 * np.floor(stop / 1e-7 + 0.5)
 
 
 def amplitude_mv():

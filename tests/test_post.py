@@ -37,7 +37,8 @@ def five_millivolts(monkeypatch):
 def test_regulation_stop_grows_with_the_amplitude():
     assert post.regulation_stop(0.2) == pytest.approx(26e-6)
     assert post.regulation_stop(50) == pytest.approx(36e-6)
-    assert post.regulation_stop(5) == pytest.approx(31.83e-6, rel=1e-3)
+    assert post.regulation_stop(5) == pytest.approx(31.8e-6, rel=1e-9)
+    assert post.regulation_stop(2) == pytest.approx(30.2e-6, rel=1e-9)
 
 
 def test_regulation_reads_level_both_signs(tmp_path, five_millivolts):
