@@ -27,7 +27,7 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"bits": 86e-6, "rise": 40e-6, "release": 50e-6, "startup": 22e-6}
+STOP = {"regulation": 36e-6, "bits": 86e-6, "rise": 40e-6, "release": 50e-6, "startup": 22e-6}
 DETECTOR_WINDOW = (15e-6, 20e-6)
 
 
@@ -66,25 +66,8 @@ def output_levels(data):
     return stamps, amplitude, measure.level_db(np.maximum(amplitude, 1e-6))
 
 
-def regulation_stop(amplitude_mv):
-    """Stop time of a regulation run, as regulation.sp's stop_time."""
-    stop = 26e-6 + 10e-6 * np.log10(amplitude_mv / 0.2) / np.log10(250)
-    return 1e-7 * np.floor(stop / 1e-7 + 0.5)
-
-
-def amplitude_mv():
-    try:
-        value = float(os.environ["SIGNOFF_AMP_MV"])
-    except (KeyError, ValueError) as error:
-        raise MeasureError("SIGNOFF_AMP_MV is missing or garbled") from error
-    if value <= 0:
-        raise MeasureError(f"amplitude {value} mV is not positive")
-    return value
-
-
 def regulation(folder):
-    stop_time = regulation_stop(amplitude_mv())
-    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=stop_time)
+    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=STOP["regulation"])
     stamps, amplitude, level = output_levels(data)
     stop = stamps[-1]
 

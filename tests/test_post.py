@@ -28,74 +28,43 @@ def acquisition(final_db, stop=26e-6, start_db=8.0, rate_db_per_us=4.0):
     return amplitude
 
 
-@pytest.fixture
-def five_millivolts(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
-    return post.regulation_stop(5)
-
-
-def test_regulation_stop_grows_with_the_amplitude():
-    assert post.regulation_stop(0.2) == pytest.approx(26e-6)
-    assert post.regulation_stop(50) == pytest.approx(36e-6)
-    assert post.regulation_stop(5) == pytest.approx(31.8e-6, rel=1e-9)
-    assert post.regulation_stop(2) == pytest.approx(30.2e-6, rel=1e-9)
-
-
-def test_regulation_reads_level_both_signs(tmp_path, five_millivolts):
-    write_output(tmp_path, "regulation.dat", acquisition(1.2), five_millivolts)
+def test_regulation_reads_level_both_signs(tmp_path):
+    write_output(tmp_path, "regulation.dat", acquisition(1.2), 36e-6)
     figures = post.regulation(tmp_path)
     assert figures["error_db"] == pytest.approx(1.2, abs=0.02)
     assert figures["level_db"] == pytest.approx(1.2, abs=0.02)
-    write_output(tmp_path, "regulation.dat", acquisition(-1.2), five_millivolts)
+    write_output(tmp_path, "regulation.dat", acquisition(-1.2), 36e-6)
     assert post.regulation(tmp_path)["level_db"] == pytest.approx(-1.2, abs=0.02)
 
 
-def test_regulation_refuses_a_moving_level(tmp_path, five_millivolts):
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), five_millivolts)
+def test_regulation_refuses_a_moving_level(tmp_path):
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), 36e-6)
     with pytest.raises(MeasureError):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_slow_creep_from_below(tmp_path, five_millivolts):
+def test_regulation_refuses_a_slow_creep_from_below(tmp_path):
     # the first cut's slow_hot case: -1.75 dB climbing at 0.009 dB/us
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), five_millivolts)
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), 36e-6)
     with pytest.raises(MeasureError, match="still moving"):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_level_that_never_stood_above(tmp_path, five_millivolts):
-    write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), five_millivolts)
+def test_regulation_refuses_a_level_that_never_stood_above(tmp_path):
+    write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), 36e-6)
     with pytest.raises(MeasureError, match="above its final value"):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_short_record(tmp_path, five_millivolts):
-    write_output(tmp_path, "regulation.dat", acquisition(0.5), five_millivolts - 2e-6)
+def test_regulation_refuses_a_short_record(tmp_path):
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), 34e-6)
     with pytest.raises(MeasureError, match="record ends"):
         post.regulation(tmp_path)
 
 
-def test_missing_waveform_fails(tmp_path, five_millivolts):
+def test_missing_waveform_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.regulation(tmp_path)
-
-
-@pytest.mark.parametrize("amplitude", [None, "five", "-5"])
-def test_regulation_needs_its_amplitude(tmp_path, monkeypatch, amplitude):
-    if amplitude is None:
-        monkeypatch.delenv("SIGNOFF_AMP_MV", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
-    write_output(tmp_path, "regulation.dat", acquisition(0.5), 30e-6)
-    with pytest.raises(MeasureError, match="amplitude|SIGNOFF_AMP_MV"):
-        post.regulation(tmp_path)
-
-
-def test_regulation_record_past_its_stop_reads_to_the_end(tmp_path, monkeypatch):
-    # a 0.2 mV run stops at 26 us, so its still window is 20 to 26 us
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.2")
-    write_output(tmp_path, "regulation.dat", acquisition(-0.8, start_db=4.0), 26e-6)
-    assert post.regulation(tmp_path)["level_db"] == pytest.approx(-0.8, abs=0.02)
 
 
 def test_release_rate_from_ramp(tmp_path):
