@@ -222,6 +222,15 @@ Bias
 Outputs at 6.2 uA instead of 5 uA
    The 1 Mohm across ibias adds about 0.9 uA, and short mirrors were sensitive to drain voltage. The mirrors are now L = 4 um with a one-in-five NMOS ratio, which gives 4.97 uA.
 
+Receiver
+--------
+
+Acquisition at 50 mV outlasting the preamble
+   At slow_cold and slow_hot the output still stands 5 to 9 dB above the setpoint at the end of the 20 us preamble at 50 mV, because vst must travel 150 to 240 mV at 7 to 13 mV/us, and the gain law's slope falls from about 400 dB/V in its middle to under 100 dB/V near the top, so the average attack over the whole shed is 2.5 to 3 dB/us against the 3.6 to 4.6 dB/us that LimGm gives at the loop's working positions. Three changes were made in turn: the cascode bias of LimGm's control generator no longer has a zero-current state (which had held slow_cold at the top clamp), the top clamp moved down to the knee of the law, and the power-up timer ends about 2 us after the bias starts. The bits still come out right at every corner, since the first zero comes 4 us after the preamble, but the preamble_level row is not met at the slow corners. A faster attack while the output is far above the setpoint (a second, clipped stage above LimGm's linear range) would be needed.
+
+Approach near the setpoint
+   After the attack the output approaches its final level with a time constant of about 2 us at tt and 2.5 us at slow_cold, and at slow_hot a slower part is left of a few hundredths of a dB that still moves 0.007 dB/us at 29 to 32 us. The fast part follows from the loop's linear bandwidth, (C1 + C2) / (Gm vpk k / 8.686), which is about 1 us in the middle of the gain law and 2 us near its top, where the small inputs sit. The slow part at slow_hot is not explained yet. The regulation runs are 36 us long, so that both have ended before the stillness check.
+
 Testbenches
 -----------
 
