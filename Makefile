@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typical test signoff pending crossings clean
+.PHONY: all netlists layout typical test signoff pending crossings clean
 
 all: netlists
 
@@ -21,17 +21,31 @@ build/xschem/%.spice: xschem/%.sch
 	  -n -s -q -x -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# Core layout: Magic draws peakdet, storage and limgm, then the resistors get the implant marks it leaves out
+LAYOUT_CELLS := peakdet storage
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl layout/marks.py $(LAYOUT_CELLS:%=build/xschem/%.spice)
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; tail -20 build/magic.log; exit 1; }; done
+	$${PYTHON_EXE:-python3} layout/marks.py $(LAYOUTS)
+
 typical: netlists
 	signoff sim $(CONFIG) bits --corner tt
 	signoff sim $(CONFIG) regulation --corner tt --at amp_mv=5
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 # Block benches at the crossings the locked corners leave out, outside CI (make -j2 crossings)
 CROSSING_CORNERS := slow_cold_bcs fast_hot_low fast_hot_low_wcs fast_cold_wcs slow_hot_high_bcs
