@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # Core layout: Magic draws peakdet, storage and limgm, then the resistors get the implant marks it leaves out
-LAYOUT_CELLS := peakdet storage
+LAYOUT_CELLS := peakdet storage limgm
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -13,6 +13,7 @@ set gap 2.5
 set pitch 0.5
 set spine_pitch 0.6
 set margin 1.2
+set row_width 140
 
 # Numbers and netlists
 
@@ -291,18 +292,79 @@ proc net_count {names up} {
     return [llength $nets]
 }
 
-proc draw {cell rows labels} {
-    global top gap pitch spine_pitch margin ports devices
+# Kind of a device, and its width in a row, roughly, for filling rows
+proc kind {name} {
+    global devices
+    set model [lindex [dict get $devices $name] 0]
+    switch -glob -- $model {
+        sg13_lv_nmos {return nmos}
+        sg13_lv_pmos {return pmos}
+        cap_cmim {return cap}
+        default {return res}
+    }
+}
+
+proc estimate {name} {
+    global devices gap
+    lassign [dict get $devices $name] model nets params
+    set w [micron [dict get $params w]]
+    switch [kind $name] {
+        res {return [expr {$w + 3 + $gap}]}
+        cap {return [expr {$w + 2 + $gap}]}
+        default {
+            set l [micron [dict get $params l]]
+            set nf [dict get $params ng]
+            return [expr {$nf * ($l + 0.4) + 2 + $gap}]
+        }
+    }
+}
+
+# Draw a device as equal parallel parts, to interleave them with another device's
+proc divide {name parts} {
+    global devices
+    lassign [dict get $devices $name] model nets params
+    set w [micron [dict get $params w]]
+    dict set params w [expr {$w / $parts}]u
+    dict unset devices $name
+    for {set i 1} {$i <= $parts} {incr i} {
+        dict set devices ${name}_$i [list $model $nets $params]
+    }
+}
+
+# A row of names, dummies (dummy:NAME) and "*KIND" for all devices of that kind that no
+# row names, spread over as many rows as they need
+proc draw {cell rows labels {splits {}}} {
+    global top gap pitch spine_pitch margin ports devices row_width
     set top $cell
     load $top
     read_netlist $cell
-    # the row list may hold dummies, which read_netlist does not know
+    foreach {name parts} $splits {divide $name $parts}
+    set named {}
+    foreach row $rows {
+        foreach name $row {lappend named $name}
+    }
     set floorplan {}
     foreach row $rows {
         set names {}
+        set width 0
         foreach name $row {
-            if {[string match "dummy:*" $name]} {set name [dummy [string range $name 6 end]]}
-            lappend names $name
+            if {[string match "dummy:*" $name]} {
+                lappend names [dummy [string range $name 6 end]]
+            } elseif {[string match {\**} $name]} {
+                foreach other [lsort -dictionary [dict keys $devices]] {
+                    if {$other in $named || [string match XDUMMY* $other]} continue
+                    if {[kind $other] ne [string range $name 1 end]} continue
+                    set width [expr {$width + [estimate $other]}]
+                    if {$width > $row_width && $names ne {}} {
+                        lappend floorplan $names
+                        set names {}
+                        set width [estimate $other]
+                    }
+                    lappend names $other
+                }
+            } else {
+                lappend names $name
+            }
         }
         lappend floorplan $names
     }
@@ -403,7 +465,7 @@ proc draw {cell rows labels} {
     set index 0
     dict for {net xs} $spines {
         set ya [tcl::mathfunc::min {*}$reach($net)]
-        set yb [tcl::mathfunc::max {*}$reach($net)]
+        set yb [expr {max([tcl::mathfunc::max {*}$reach($net)], $ya + 0.5)}]
         rect metal5 [expr {$xs - 0.1}] [expr {$ya - 0.2}] [expr {$xs + 0.1}] [expr {$yb + 0.2}]
     }
     foreach net [concat $ports $labels] {
@@ -444,6 +506,22 @@ draw peakdet {
     {XMSP1 XMSP2 XMSP3 XMSP4 XMSP5 XMSP6 XMSP7 XMSP8 XMSP9 XMSP10}
     {XMSP11 XMSP12 XMSP13 XMSP14 XMSP15 XMSP16 XMSP17 XMSQ XMCS}
 } {hold}
+
+# LimGm and its control generator. The input pair is drawn in halves, ABBA between
+# dummies; the attack and release units of the PTAT mirror alternate about the release
+# unit, and the mirror banks of the release chain and the trim interleave their units.
+
+draw limgm {
+    {*res XCVC}
+    {dummy:XMT0 XMT0 XMD0 XMT1 XMD1 XMK0 XMD2 XMT2 XMD3 XMT3 dummy:XMT0 XMTH2 XMK1 XMF0 XMF1 XMCN0 XMCN1}
+    {dummy:XMEA_1 XMEA_1 XMEB_1 XMEB_2 XMEA_2 dummy:XMEA_1 XMTC XMK1C XMKC XMFC XMCNC}
+    {XMRD0 XMRD1 XMRD2 XMRO XMRD3 XMRD4 XMRD5 XMRD6 XMTD}
+    {XMU0 XMU10 XMU20 XMU21 XMUB0 XMUB1 XMUB2 XMUB3 XMU22 XMU23 XMU11}
+    {*nmos}
+    {XMKD0 XMKD1 XMKT XMKD2 XMKR XMKD3 XMKD4 XMRP XMRL}
+    {XMFA0 XMFB0 XMFB1 XMFA1 XMFA2 XMFB2 XMFB3 XMFA3 XMFA4 XMFB4 XMFD XMCNP XMSS XMSBP}
+    {*pmos}
+} {vbot} {XMEA 2 XMEB 2}
 
 # Storage unit: C1's two units on the diagonal of the ten, so C2 / C1 keeps its centroid,
 # and Rz on an n-well of its own at vref
