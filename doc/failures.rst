@@ -243,3 +243,18 @@ Gain law read with an ideal PTAT current
 Operating point at a ramped supply
    The startup testbench's gain at the clamp came out near zero, because ngspice takes a PWL source's time-zero value for a standalone operating point and so found the receiver at vdd = 0. The supply source now has a DC value for the operating point, and its transient still starts from the ramp. A one-interval ``ac lin 2`` also wrote a single row, so the sweep has three points.
 
+
+Core layout
+-----------
+
+Resistors that were no devices
+   Magic writes an rppd's body as PolyRes alone, without the EXTBlock layer that the kit needs to read it back as a resistor, so LVS found only the two contact heads. layout/marks.py now adds EXTBlock, and nSD on an rhigh, over the whole poly of every resistor cell once Magic has written the GDS.
+
+MIM units over the area limit
+   The kit's deck allows at most 5625 um^2 for one MIM, and the storage unit's 81.6 um squares are 6659 um^2. C1 is now two units of 57.7 um and C2 eight, with the same total area. The sidewall term adds about 0.03% to each capacitor.
+
+Implant rules with one gate contact
+   Devices drawn with their gate contacts at the top only left the guard ring so close to the gate's lower end that pSD missed its 0.3 um enclosure of every PFET gate and its 0.3 um space to every NFET gate. The devices now keep both gate contacts, and a Metal2 bar beyond each row of contacts joins the fingers.
+
+Metal2 under its minimum area
+   The generator's drain and source strips on 0.5 um wide devices, the bottom contact pads of the 0.25 um long PMOS and the resistors' end pads are under 0.144 um^2. The end strips are widened outwards, the pads are joined by the gate bars, and the resistor ends get a 0.4 um pad.

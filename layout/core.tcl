@@ -9,11 +9,12 @@ set root [pwd]
 file mkdir build/layout
 cd build/layout
 
-set gap 2.5
-set pitch 0.5
-set spine_pitch 0.6
+set gap 1.0
+set pitch 0.6
+set spine_pitch 0.8
 set margin 1.2
 set row_width 140
+set blocked {}
 
 # Numbers and netlists
 
@@ -236,6 +237,7 @@ proc place_cap {name nets params x y} {
     set cx [expr {$x + $size / 2}]
     set y1 [expr {$y0 + $size}]
 
+    lappend ::blocked [list [expr {$x - 1}] [expr {$y - 1}] [expr {$x + $size + 1}] [expr {$y1 + 3}]]
     rect metal5 [expr {$cx - 0.5}] $y [expr {$cx + 0.5}] [expr {$y0 + 0.1}]
     stack $cx [expr {$y + 0.5}]
 
@@ -292,6 +294,16 @@ proc net_count {names up} {
     return [llength $nets]
 }
 
+# Space to the next device in a row. N-wells keep their 0.62 um apart, and one whose
+# body is not vdd its 1.8 um from every other.
+proc spacing {name} {
+    global devices gap
+    lassign [dict get $devices $name] model nets
+    if {$model ne "sg13_lv_pmos"} {return $gap}
+    if {[lindex $nets 3] ne "vdd"} {return [expr {$gap + 2.4}]}
+    return [expr {$gap + 0.5}]
+}
+
 # Kind of a device, and its width in a row, roughly, for filling rows
 proc kind {name} {
     global devices
@@ -334,8 +346,9 @@ proc divide {name parts} {
 # A row of names, dummies (dummy:NAME) and "*KIND" for all devices of that kind that no
 # row names, spread over as many rows as they need
 proc draw {cell rows labels {splits {}}} {
-    global top gap pitch spine_pitch margin ports devices row_width
+    global top gap pitch spine_pitch margin ports devices row_width blocked
     set top $cell
+    set blocked {}
     load $top
     read_netlist $cell
     foreach {name parts} $splits {divide $name $parts}
@@ -379,7 +392,6 @@ proc draw {cell rows labels {splits {}}} {
     set tracks [dict create]
     set y 0
     set below 0
-    set right 0
     set channel 0
     foreach names $floorplan {
         set down [net_count $names 0]
@@ -387,17 +399,21 @@ proc draw {cell rows labels {splits {}}} {
         set x 0
         set height 0
         set terminals {}
+        set last ""
         foreach name $names {
+            if {$last ne ""} {
+                set x [snap [expr {$x + max([spacing $last], [spacing $name])}]]
+            }
             foreach t [place $name $x $y] {lappend terminals $t}
             select cell $name
             lassign [box values] x1 y1 x2 y2
-            set x [snap [expr {$x2 + $gap}]]
+            set x $x2
+            set last $name
             set height [expr {max($height, $y2 - $y)}]
         }
         foreach t $terminals {
             set height [expr {max($height, [lindex $t 2] + 0.5 - $y)}]
         }
-        set right [expr {max($right, $x)}]
 
         # tracks: Metal4 in the channel below for the down terminals, reached on Metal3 straps,
         # and Metal3 in the channel above for the up ones, reached on Metal2
@@ -434,17 +450,40 @@ proc draw {cell rows labels {splits {}}} {
         incr channel
     }
 
-    # Metal5 spines for nets with more than one track, the ports and the probed inner nets
+    # Metal5 spines for nets with more than one track, the ports and the probed inner nets.
+    # Each runs over the rows near the middle of its own terminals, in the nearest column
+    # that no spine crossing the same heights holds and that keeps clear of the MIMs.
     set count [dict create]
-    dict for {key value} $tracks {dict incr count [lindex $key 2]}
+    dict for {key value} $tracks {
+        lassign $value ty0 xa xb
+        set net [lindex $key 2]
+        dict incr count $net
+        lappend reach($net) $ty0
+        lappend middle($net) [expr {($xa + $xb) / 2}]
+    }
     set spines [dict create]
-    set sx [expr {$right + 1}]
-    foreach net [concat $ports [dict keys $count]] {
-        if {[dict exists $spines $net] || ![dict exists $count $net]} continue
-        if {[dict get $count $net] > 1 || $net in $ports || $net in $labels} {
-            dict set spines $net $sx
-            set sx [expr {$sx + $spine_pitch}]
+    set taken {}
+    foreach net [lsort [dict keys $count]] {
+        if {[dict get $count $net] == 1 && $net ni $ports && $net ni $labels} continue
+        set ya [expr {[tcl::mathfunc::min {*}$reach($net)] - 1}]
+        set yb [expr {[tcl::mathfunc::max {*}$reach($net)] + 1}]
+        set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$middle($net)]] / [llength $middle($net)]}]
+        set home [expr {round($mean / $spine_pitch)}]
+        for {set step 0} {1} {incr step} {
+            set column [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            set xs [expr {$column * $spine_pitch}]
+            set free 1
+            foreach other [concat $taken $::blocked] {
+                lassign $other x1 y1 x2 y2
+                if {$xs > $x1 - $spine_pitch / 2 && $xs < $x2 + $spine_pitch / 2 && $ya < $y2 && $yb > $y1} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
         }
+        lappend taken [list $xs $ya $xs $yb]
+        dict set spines $net $xs
     }
     dict for {key value} $tracks {
         lassign $value ty0 xa xb
@@ -452,14 +491,16 @@ proc draw {cell rows labels {splits {}}} {
         set layer [expr {$up ? "metal3" : "metal4"}]
         if {[dict exists $spines $net]} {
             set xs [dict get $spines $net]
-            set xb $xs
+            set xa [expr {min($xa, $xs)}]
+            set xb [expr {max($xb, $xs)}]
             if {$up} {
                 square via3 $xs $ty0 0.1
                 square metal4 $xs $ty0 0.2
             }
             square via4 $xs $ty0 0.1
-            lappend reach($net) $ty0
         }
+        # at least Metal3's and Metal4's minimum area
+        set xb [expr {max($xb, $xa + 0.5)}]
         rect $layer [expr {$xa - 0.15}] [expr {$ty0 - 0.1}] [expr {$xb + 0.15}] [expr {$ty0 + 0.1}]
     }
     set index 0
@@ -484,27 +525,27 @@ proc draw {cell rows labels {splits {}}} {
     gds write $top
 }
 
-# Peak detector. The input quads of each side share one row in which every half-pair
-# and its reference replica have the same centroid (slots 1 8 10, 2 6 11, 3 5 12, 4 7 9),
-# and the tails of each side alternate ABBA.
+# Peak detector. Each side's signal path (its resistors, input quad, followers and the
+# PMOS pair row they share) stands in adjacent rows, side A below the PMOS row and side N
+# above it. In each input quad every half-pair and its reference replica have the same
+# centroid (slots 1 8 10, 2 6 11, 3 5 12, 4 7 9), and the tails of each side alternate ABBA.
 
 draw peakdet {
-    {XRP1 XRP2 XRLA1 XRLA2 XRLAB1 XRLAB2 XRYA1 XRYA2 XRYA3 XRYA4 XRYAB1 XRYAB2 XRYAB3 XRYAB4
-     XRLN1 XRLN2 XRLNB1 XRLNB2 XRYN1 XRYN2 XRYN3 XRYN4 XRYNB1 XRYNB2 XRYNB3 XRYNB4 XCH XCT}
+    {XRP1 XRP2 XRLA1 XRLA2 XRLAB1 XRLAB2 XRYA1 XRYA2 XRYA3 XRYA4 XRYAB1 XRYAB2 XRYAB3 XRYAB4 XCH XCT}
     {dummy:XMSA1 XMSA1 XMRSA1 XMWA1 XMRWA1 XMWA2 XMRSA2 XMRWA2 XMSA2 XMRWA3 XMSA3 XMRSA3 XMWA3 dummy:XMSA1}
+    {XMXA1 XMXA2 XMXA3 XMXA4 XMXA5 XMFA XMFAB XMIA XMIAB XMKA XMKAB XMBOTA XMCQ XMCQR XMCBL XMHV}
+    {XMPA XMPAB XMQA1 XMQA2 XMQA3 XMQA4 XMDA XMOA XMHD XMI1P XMI2P XMQN1 XMQN2 XMQN3 XMQN4 XMPN XMPNB}
+    {XMXN1 XMXN2 XMXN3 XMXN4 XMXN5 XMFN XMFNB XMIN XMINB XMKN XMKNB XMBOTN XMI1N XMI2N}
     {dummy:XMSN1 XMSN1 XMRSN1 XMWN1 XMRWN1 XMWN2 XMRSN2 XMRWN2 XMSN2 XMRWN3 XMSN3 XMRSN3 XMWN3 dummy:XMSN1}
+    {XRLN1 XRLN2 XRLNB1 XRLNB2 XRYN1 XRYN2 XRYN3 XRYN4 XRYNB1 XRYNB2 XRYNB3 XRYNB4}
     {XMTD1 XMTA1 XMRTA1 XMRTA2 XMTA2 XMTA3 XMRTA3 XMRTA4 XMTA4 XMTA5 XMRTA5 XMRTA6 XMTA6 XMTA7 XMRTA7 XMRTA8 XMTA8}
     {XMTD2 XMTN1 XMRTN1 XMRTN2 XMTN2 XMTN3 XMRTN3 XMRTN4 XMTN4 XMTN5 XMRTN5 XMRTN6 XMTN6 XMTN7 XMRTN7 XMRTN8 XMTN8}
     {XMB1 XMB2 XMB3 XMB4 XMW1 XMW2 XMW3 XMW4 XMW5 XMW6 XMW7 XMW8 XMW9 XMW10 XMW11 XMW12 XMW13
-     XMW14 XMW15 XMW16 XMS0 XMIA XMIAB XMIN XMINB}
-    {XMXA1 XMXA2 XMXA3 XMXA4 XMXA5 XMI3A1 XMI3A2 XMI3A3 XMI3A4 XMI3A5 XMI3A6 XMI3A7}
-    {XMXN1 XMXN2 XMXN3 XMXN4 XMXN5 XMI3N1 XMI3N2 XMI3N3 XMI3N4 XMI3N5 XMI3N6 XMI3N7}
-    {XMSN XMCD1 XMCD2 XMIQ XMIQR XMBL XMTI XMFA XMFAB XMFN XMFNB}
-    {XMBOTA XMBOTN XMCQ XMCQR XMCBL XMKA XMKAB XMKN XMKNB XMHV XMI1N XMI2N}
-    {XMPP1 XMPP2 XMPT1 XMPT2 XMQA1 XMQA2 XMQA3 XMQA4 XMQN1 XMQN2 XMQN3 XMQN4
-     XMPA XMPAB XMPN XMPNB XMDA XMOA XMHD XMI1P XMI2P}
-    {XMSP1 XMSP2 XMSP3 XMSP4 XMSP5 XMSP6 XMSP7 XMSP8 XMSP9 XMSP10}
-    {XMSP11 XMSP12 XMSP13 XMSP14 XMSP15 XMSP16 XMSP17 XMSQ XMCS}
+     XMW14 XMW15 XMW16 XMS0}
+    {XMI3A1 XMI3A2 XMI3A3 XMI3A4 XMI3A5 XMI3A6 XMI3A7 XMIQ XMIQR XMBL}
+    {XMI3N1 XMI3N2 XMI3N3 XMI3N4 XMI3N5 XMI3N6 XMI3N7 XMSN XMCD1 XMCD2 XMTI}
+    {XMPP1 XMPP2 XMPT1 XMPT2 XMSP1 XMSP2 XMSP3 XMSP4 XMSP5 XMSP6 XMSP7 XMSP8}
+    {XMSP9 XMSP10 XMSP11 XMSP12 XMSP13 XMSP14 XMSP15 XMSP16 XMSP17 XMSQ XMCS}
 } {hold}
 
 # LimGm and its control generator. The input pair is drawn in halves, ABBA between
