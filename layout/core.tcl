@@ -344,14 +344,20 @@ proc divide {name parts} {
 }
 
 # A row of names, dummies (dummy:NAME) and "*KIND" for all devices of that kind that no
-# row names, spread over as many rows as they need
-proc draw {cell rows labels {splits {}}} {
+# row names, spread over as many rows as they need. A flipped resistor has its second
+# net at the top, which LVS allows since its ends are alike.
+proc draw {cell rows labels {splits {}} {flips {}}} {
     global top gap pitch spine_pitch margin ports devices row_width blocked
     set top $cell
     set blocked {}
     load $top
     read_netlist $cell
     foreach {name parts} $splits {divide $name $parts}
+    foreach name $flips {
+        lassign [dict get $devices $name] model nets params
+        set nets [lreplace $nets 0 1 [lindex $nets 1] [lindex $nets 0]]
+        dict set devices $name [list $model $nets $params]
+    }
     set named {}
     foreach row $rows {
         foreach name $row {lappend named $name}
@@ -525,28 +531,30 @@ proc draw {cell rows labels {splits {}}} {
     gds write $top
 }
 
-# Peak detector. Each side's signal path (its resistors, input quad, followers and the
-# PMOS pair row they share) stands in adjacent rows, side A below the PMOS row and side N
-# above it. In each input quad every half-pair and its reference replica have the same
-# centroid (slots 1 8 10, 2 6 11, 3 5 12, 4 7 9), and the tails of each side alternate ABBA.
+# Peak detector. Sides A and N of the full-wave rectifier share every row, A on the left
+# and N on the right in the same order, so both halves see alike wiring and the ripple
+# keeps its symmetry. Each resistor has
+# its signal end upwards. In each input quad every half-pair and its reference replica
+# have the same centroid (slots 1 8 10, 2 6 11, 3 5 12, 4 7 9), and the tails alternate ABBA.
 
 draw peakdet {
-    {XRP1 XRP2 XRLA1 XRLA2 XRLAB1 XRLAB2 XRYA1 XRYA2 XRYA3 XRYA4 XRYAB1 XRYAB2 XRYAB3 XRYAB4 XCH XCT}
+    {XRP1 XRP2 XRLA1 XRLA2 XRLAB1 XRLAB2 XRLN1 XRLN2 XRLNB1 XRLNB2 XRYA1 XRYA2 XRYA3 XRYA4
+     XRYAB1 XRYAB2 XRYAB3 XRYAB4 XRYN1 XRYN2 XRYN3 XRYN4 XRYNB1 XRYNB2 XRYNB3 XRYNB4 XCH XCT}
     {dummy:XMSA1 XMSA1 XMRSA1 XMWA1 XMRWA1 XMWA2 XMRSA2 XMRWA2 XMSA2 XMRWA3 XMSA3 XMRSA3 XMWA3 dummy:XMSA1}
-    {XMXA1 XMXA2 XMXA3 XMXA4 XMXA5 XMFA XMFAB XMIA XMIAB XMKA XMKAB XMBOTA XMCQ XMCQR XMCBL XMHV}
-    {XMPA XMPAB XMQA1 XMQA2 XMQA3 XMQA4 XMDA XMOA XMHD XMI1P XMI2P XMQN1 XMQN2 XMQN3 XMQN4 XMPN XMPNB}
-    {XMXN1 XMXN2 XMXN3 XMXN4 XMXN5 XMFN XMFNB XMIN XMINB XMKN XMKNB XMBOTN XMI1N XMI2N}
     {dummy:XMSN1 XMSN1 XMRSN1 XMWN1 XMRWN1 XMWN2 XMRSN2 XMRWN2 XMSN2 XMRWN3 XMSN3 XMRSN3 XMWN3 dummy:XMSN1}
-    {XRLN1 XRLN2 XRLNB1 XRLNB2 XRYN1 XRYN2 XRYN3 XRYN4 XRYNB1 XRYNB2 XRYNB3 XRYNB4}
+    {XMXA1 XMXA2 XMXA3 XMXA4 XMXA5 XMXN1 XMXN2 XMXN3 XMXN4 XMXN5}
+    {XMFA XMFAB XMIA XMIAB XMKA XMKAB XMBOTA XMCQ XMCQR XMCBL XMHV
+     XMFN XMFNB XMIN XMINB XMKN XMKNB XMBOTN XMI1N XMI2N}
+    {XMI3A1 XMI3A2 XMI3A3 XMI3A4 XMI3A5 XMI3A6 XMI3A7 XMI3N1 XMI3N2 XMI3N3 XMI3N4 XMI3N5 XMI3N6 XMI3N7}
+    {XMQA1 XMQA2 XMPA XMPAB XMQA3 XMQA4 XMDA XMOA XMHD XMQN1 XMQN2 XMPN XMPNB XMQN3 XMQN4 XMI1P XMI2P}
     {XMTD1 XMTA1 XMRTA1 XMRTA2 XMTA2 XMTA3 XMRTA3 XMRTA4 XMTA4 XMTA5 XMRTA5 XMRTA6 XMTA6 XMTA7 XMRTA7 XMRTA8 XMTA8}
     {XMTD2 XMTN1 XMRTN1 XMRTN2 XMTN2 XMTN3 XMRTN3 XMRTN4 XMTN4 XMTN5 XMRTN5 XMRTN6 XMTN6 XMTN7 XMRTN7 XMRTN8 XMTN8}
     {XMB1 XMB2 XMB3 XMB4 XMW1 XMW2 XMW3 XMW4 XMW5 XMW6 XMW7 XMW8 XMW9 XMW10 XMW11 XMW12 XMW13
      XMW14 XMW15 XMW16 XMS0}
-    {XMI3A1 XMI3A2 XMI3A3 XMI3A4 XMI3A5 XMI3A6 XMI3A7 XMIQ XMIQR XMBL}
-    {XMI3N1 XMI3N2 XMI3N3 XMI3N4 XMI3N5 XMI3N6 XMI3N7 XMSN XMCD1 XMCD2 XMTI}
+    {XMIQ XMIQR XMBL XMSN XMCD1 XMCD2 XMTI}
     {XMPP1 XMPP2 XMPT1 XMPT2 XMSP1 XMSP2 XMSP3 XMSP4 XMSP5 XMSP6 XMSP7 XMSP8}
     {XMSP9 XMSP10 XMSP11 XMSP12 XMSP13 XMSP14 XMSP15 XMSP16 XMSP17 XMSQ XMCS}
-} {hold}
+} {hold} {} {XRLA1 XRLA2 XRLAB1 XRLAB2 XRLN1 XRLN2 XRLNB1 XRLNB2}
 
 # LimGm and its control generator. The input pair is drawn in halves, ABBA between
 # dummies; the attack and release units of the PTAT mirror alternate about the release
