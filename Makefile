@@ -41,6 +41,7 @@ typical: netlists
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 	@$(MAKE) --no-print-directory pending
 
 signoff: netlists layout

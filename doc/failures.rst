@@ -258,3 +258,9 @@ Implant rules with one gate contact
 
 Metal2 under its minimum area
    The generator's drain and source strips on 0.5 um wide devices, the bottom contact pads of the 0.25 um long PMOS and the resistors' end pads are under 0.144 um^2. The end strips are widened outwards, the pads are joined by the gate bars, and the resistor ends get a 0.4 um pad.
+
+Peak error of -25% from the wiring
+   The first wiring brought every net to a spine in one field to the right of the rows, so each net of the peak detector carried 110 to 200 fF of track and spine, and the extracted detector read -24.9% at tt against +0.84% for the schematic. The spines now run over the rows at the middle of their own terminals, and the rows are packed closer, which brought the rectifier's internal nets to 10 to 55 fF and the error to -3.8%.
+
+Peak error at the edge and an asymmetric ripple
+   With side A below the PMOS row and side N above it, the two halves of the full-wave rectifier had different wiring, the crests of one polarity stood lower, and the testbench's hold time measure found no falling crossing after the last crest, so the run gave no figure. Both halves now share every row, A on the left and N on the right in the same order, and each resistor has its signal end towards the devices it drives. The extracted detector reads -2.45% at tt.

@@ -30,9 +30,7 @@ xw5 pkp vss wire_plate
 xw6 pkn vss wire_plate
 xw7 akp vss wire_plate
 xw8 akn vss wire_plate
-xw9 vpk vss wire_signal
 xw10 vfout vss wire_signal
-xw11 vst vss wire_signal
 xw12 data vss wire_signal
 xw13 cgaloop vss wire_signal
 xw14 ib_vga1 vss wire_bias
