@@ -15,12 +15,15 @@ all: netlists
 netlists: $(NETLISTS)
 
 # xschem needs a .xschem folder in HOME, and a memory undo buffer when many start at once.
-# Parallel unit devices are merged into m = count, one model evaluation each.
+# Parallel unit devices are merged into m = count, one model evaluation each, for simulation
+# and LVS; the layout script reads the unit netlist in build/xschem/units.
 build/xschem/%.spice: xschem/%.sch xschem/merge_parallel.py
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+	@mkdir -p build/xschem/units
+	cp $@ build/xschem/units/$*.spice
 	$(PYTHON) xschem/merge_parallel.py $@ || { rm -f $@; exit 1; }
 
 # Core layout: Magic draws peakdet, storage and limgm, then the resistors get the implant marks it leaves out

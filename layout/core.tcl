@@ -1,4 +1,4 @@
-# Gain-loop core (peakdet, storage, limgm) drawn from the xschem netlists in build/xschem.
+# Gain-loop core (peakdet, storage, limgm) drawn from the xschem netlists in build/xschem/units (one instance per unit).
 # Every device comes from the kit's generators with the size its netlist gives. The devices
 # stand in rows. A terminal leaves its device on a vertical Metal2 strap (gates and resistor
 # tops upwards, everything else downwards) to a Metal3 track of its own net in the channel
@@ -32,7 +32,7 @@ proc micron {value} {
 proc read_netlist {cell} {
     global devices ports
     set devices [dict create]
-    set fp [open $::root/build/xschem/$cell.spice]
+    set fp [open $::root/build/xschem/units/$cell.spice]
     foreach line [split [read $fp] \n] {
         if {[string match ".subckt *" $line]} {
             set ports [lrange $line 2 end]
