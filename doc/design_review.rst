@@ -85,8 +85,8 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 15
      - At slow_cold the attack of 2.1 dB/us left the output clipped until 22 us, so the first zero of the word read as a one.
      - blocks bits, function
-     - Attack at least 3.5 dB/us at the slowest corner and at most the hold-limited rate at the fastest.
-     - ``bits`` and ``function`` at 50 mV at every corner, ``attack``, ``preamble_level`` (bits.preamble_db)
+     - Attack at least 3.5 dB/us at the slowest corner and at most the hold-limited rate at the fastest. The cascode bias of LimGm's control generator lost its zero-current state, which had held slow_cold at the top clamp, the top clamp sits at the knee of the gain law, and the power-up timer is shorter. The bits are now right at every corner (whole run of commit b206730), but the 50 mV output still stands 8.4 dB (slow_cold) and 5.8 dB (slow_hot) high at the end of the preamble.
+     - ``bits`` and ``function`` at 50 mV at every corner, ``attack``, ``preamble_level`` (bits.preamble_db), open in ``signoff/pending``
    * - 16
      - The first VGA stage compresses a one at 50 mV, so ones and zeros sit 7.8 to 9.4 dB apart instead of 12 dB.
      - risks bits at fast and slow corners
@@ -115,7 +115,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 21
      - The CGA's common-mode ramp at power-up reached the detector, so LimGm attacked and the receiver woke 3 dB under the maximum-gain clamp.
      - risks bits at 0.5 mV
-     - A timer in the peak detector holds vpk low and its charge mirror off until the bias has run long enough (2.8 to 4.0 us after the ramp in the peakdet runs), and the startup testbench judges the idle gain against the gain at the clamp.
+     - A timer in the peak detector holds vpk low and its charge mirror off until the bias has run about 2 us, and the startup testbench judges the idle gain against the gain at the clamp (0.03 to 0.61 dB in the whole run of commit b206730).
      - ``idle_gain`` (startup.idle_gap_db, the gain at the clamp from the operating point against the gain read after the ramp) at every corner
    * - 22
      - The vref follower had 34 kohm of output resistance, more than Rz.
@@ -130,7 +130,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 24
      - At tt and 0.5 mV the output crept from 168.7 to 159 mV between 20 and 84 us.
      - risks regulation, agreement
-     - A regulation run with vref saved showed vref moving from 0.802 to 0.823 V while LimGm's current flowed through the 34 kohm follower, which is finding 22. vref is now stiff.
+     - A regulation run with vref saved showed vref moving from 0.802 to 0.823 V while LimGm's current flowed through the 34 kohm follower, which is finding 22. vref is now stiff. The regulation runs of commit b206730 show what is left: an approach with a time constant of 2 to 2.5 us, the loop's linear bandwidth near the top of the gain law where k is lowest, and at slow_hot a slower part of a few hundredths of a dB that is not explained yet. The runs are 36 us long so that both end before the stillness check.
      - ``limgm`` (vref_ohm), ``regulation`` and its stillness check
    * - 25
      - MRS, MBL and MRI were longer than 10 um, and four load devices were single fingers wider than 10 um.
@@ -200,10 +200,10 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 38
      - A hold-off tied to bias start-up ended before the detector settled, leaving the gain 2.3 dB under the clamp.
      - risks the idle-gain row, bits at 0.5 mV
-     - The peak detector's timer ends 2.8 to 4.0 us after the ramp in the peakdet runs, and the idle gain is judged against the clamp at every corner.
+     - The peak detector's timer (0.15 pF) ends about 2 us after ib starts to flow, and the idle gain is judged against the clamp at every corner.
      - ``idle_gain`` at every corner, ``bits`` at 0.5 mV
    * - 39
      - Four corners of the first cut's testbenches with the agreement runs reach most of the CPU that 30 minutes on 8 cores give.
      - risks landing on a smaller machine
      - A budget of 10,000 CPU seconds for the whole ``.ci/run``, runs cut to what their figures need, and simulator options changed only where release and zero_drift move less than 2%.
-     - ``doc/cpu_time.rst`` and the CI time
+     - ``doc/cpu_time.rst`` and the CI time; the run takes about 27,000 CPU seconds, open in ``signoff/pending``

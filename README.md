@@ -20,50 +20,47 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from the schematic (xschem netlists with estimated wire loads, no layout), from `signoff sim signoff/surga.toml BENCH --corner CORNER` runs of the sources at commit 2c43a4b at tt, slow_cold, slow_hot and fast_cold. Each row shows the worst figure over the corners that were run. The core is not drawn yet, so no figure comes from an extracted layout, and there is no layout picture. What misses, and why, is listed in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/surga.toml` of commit b206730 at tt, slow_cold, slow_hot and fast_cold, on the schematic with estimated wire loads. Each row shows the worst figure over the four corners. The regulation runs of that run at slow_hot and fast_cold ended before their testbench was set to 36 us, so the regulation figures there are not given. Since then the peak detector and the storage unit are simulated from their extracted layouts (capacitance only), and LimGm from its schematic (see below); no whole run has been made with them yet. The peak detector's own figures from its extracted layout are given after the table. What misses, and why, is listed in `signoff/pending`.
 
-| row | testbench | worst over the corners run | corners run | limit | met |
-|---|---|---|---|---|---|
-| regulation | regulation, 0.5 to 50 mV | 0.44 dB at tt and fast_cold; still moving at 26 us at slow_cold and slow_hot | all four | within 2 dB | no |
-| low_input | regulation, 0.2 mV | 0.44 dB at fast_cold; refused at tt, still moving at slow_hot | all four | within 2 dB | no |
-| function_tt | bits, 5 mV | 0 errors | tt | 0 | yes |
-| function | bits, 5 mV | 8 errors at slow_cold | all four | 0 | no |
-| bits | bits, 0.5 and 50 mV | 8 errors at slow_cold | all four | 0 | no |
-| zero_drift | bits | 0.78 dB at fast_cold | all four | at most 1 dB | yes |
-| power, power_low | bits | 0.69 mW (0.82 mW at fast_cold, where they are not judged) | tt | at most 1.2 mW (0.8 mW) | yes |
-| rise_settle, rise_undershoot, attack | rise | refused at slow_cold: the output is 1.05 dB from the setpoint at the step | slow_cold | 30 us, 1 dB, 1 dB/us | no |
-| release | release, from 5 and 50 mV | refused at slow_cold: the output is 1.40 dB from the setpoint at the step | slow_cold | 0.032 to 0.0625 dB/us | no |
-| peak_error (own) | peakdet | +1.64% at fast_cold | all four | within 3% | yes |
-| peak_ringing (own) | peakdet | 0.11% at fast_cold | all four | at most 1% | yes |
-| hold_time_constant (own) | peakdet | 0.85 us at slow_hot | all four | at most 1 us | yes |
-| peakdet_stability | stability | 59.7 deg at fast_cold | all four | at least 45 deg | yes |
-| cga_stability | stability | 88.3 deg at fast_cold | all four | at least 45 deg | yes |
-| startup, idle_gain (own) | startup | 3.76 us, -0.06 dB at slow_hot | slow_hot | at most 5 us, within 1 dB | yes |
-| vga_range | vga | 59.8 dB at slow_hot | all four | at least 50 dB | yes |
-| one_zero_ratio (own) | bits, 0.5 and 50 mV | 10.1 dB at fast_cold, 0.2 dB at slow_cold | all four | 11 to 13 dB | no |
-| preamble_level (own) | bits | +14.7 dB at slow_hot, 50 mV | all four | within 1 dB | no |
-| limgm_attack (own) | limgm | 3.54 to 5.63 dB/us | all four | 3.5 to 6 dB/us | yes |
-| limgm_release (own) | limgm | 0.0345 to 0.0557 dB/us | all four | 0.032 to 0.0625 dB/us | yes |
-| limgm_spread (own) | limgm | 1.47 | all four | at most 1.5 | yes |
-| limgm_headroom (own) | limgm | 107 mV at slow_cold (21 mV at slow_hot, where it is not judged) | slow_cold | at least 50 mV | yes |
-| vref_resistance (own) | limgm | 882 ohm | all four | at most 2800 ohm | yes |
-| limgm_linear_range (own) | limgm | 51.6 to 90.8 mV | all four | 40 to 110 mV | yes |
-| clamp_leakage (own) | limgm | 0.43% | all four | at most 5% | yes |
-| ptat_fast_ramp, ptat_slow_ramp (own) | bias | 0.55 to 0.95 uA | all four | 0.5 to 1.5 uA | yes |
-| detector_law (own) | askdet | -2.16% | all four | within 5% | yes |
-| detector_pole (own) | askdet | 324 to 540 kHz | all four | 300 to 600 kHz | yes |
-| detector_offset (own) | askdet | 0.12 mV | all four | within 5 mV | yes |
-| hysteresis, comparator_delay (own) | comparator | 13.7 to 17.4 mV, 0.045 us | all four | 10 to 20 mV, at most 0.3 us | yes |
-| vga_bandwidth (own) | vga_stage | 37.0 MHz at slow_hot | all four | at least 30 MHz | yes |
-| vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | all four | at most 8 nV/rtHz | no |
+| row | testbench | worst over the four corners | limit | met |
+|---|---|---|---|---|
+| regulation | regulation, 0.5 to 50 mV | 0.31 dB at tt, 0.44 dB at slow_cold; slow_hot and fast_cold not read | within 2 dB | tt, slow_cold |
+| function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
+| bits | bits, 0.5 and 50 mV | 0 errors | 0 | yes |
+| zero_drift | bits | 0.80 dB at fast_cold, 50 mV | at most 1 dB | yes |
+| power, power_low | bits | 0.72 mW at tt | at most 1.2 mW (0.8 mW) | yes |
+| rise_settle | rise | 7.9 us at slow_hot | at most 30 us | yes |
+| rise_undershoot | rise | 0.74 dB at fast_cold | at most 1 dB | yes |
+| attack | rise | 2.84 dB/us at slow_cold | at least 1 dB/us | yes |
+| release | release, from 5 and 50 mV | 0.0340 to 0.0604 dB/us | 0.032 to 0.0625 dB/us | yes |
+| mismatch | mismatch, 30 samples at slow_cold | 0.85 dB | at most 1 dB | yes |
+| startup, idle_gain (own) | startup | 4.40 us, 0.61 dB at slow_cold | at most 5 us, within 1 dB | yes |
+| vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
+| peakdet_stability, cga_stability | stability | 59.7 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
+| peak_error (own) | peakdet | +1.52% at fast_cold | within 3% | yes |
+| hold_time_constant (own) | peakdet | 0.88 us at slow_hot | at most 1 us | yes |
+| one_zero_ratio (own) | bits, 50 mV | 9.6 dB at slow_cold | 11 to 13 dB | no |
+| preamble_level (own) | bits | +8.4 dB at slow_cold, 50 mV | within 1 dB | no |
+| limgm_attack (own) | limgm | 3.59 to 5.70 dB/us | 3.5 to 6 dB/us | yes |
+| limgm_release (own) | limgm | 0.0348 to 0.0564 dB/us | 0.032 to 0.0625 dB/us | yes |
+| limgm_spread (own) | limgm | 1.49 at slow_hot | at most 1.5 | yes |
+| limgm_headroom (own) | limgm | 97.8 mV at slow_cold | at least 50 mV | yes |
+| limgm_linear_range (own) | limgm_carrier | 43.3 to 88.6 mV | 40 to 110 mV | yes |
+| vref_resistance, clamp_leakage (own) | limgm | 868 ohm, 0.40% at slow_hot | at most 2800 ohm, 5% | yes |
+| detector_law, detector_pole, detector_offset (own) | askdet | -2.16%, 323 to 540 kHz, 0.12 mV | 5%, 300 to 600 kHz, 5 mV | yes |
+| hysteresis, comparator_delay (own) | comparator | 13.7 to 17.4 mV, 0.045 us | 10 to 20 mV, 0.3 us | yes |
+| vga_bandwidth (own) | vga_stage | 37.0 MHz at slow_hot | at least 30 MHz | yes |
+| vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | at most 8 nV/rtHz | no |
 
-The limgm and bias figures come from runs of commit 1343560 (the same LimGm, bias and VGA sources), the vga figures from runs of the vga testbench fed by the bias cell (commit dbd7353), the vga_stage figures from runs of the VGA stage of commit 866358b, the askdet and comparator figures at tt and slow_hot from runs of commit 482cc6b and at slow_cold and fast_cold from the runs that closed those blocks on the same sources, and the peakdet and stability figures from runs of commit d140208. The rise and release runs at tt, slow_hot and fast_cold and the mismatch run had not finished when the rest of this table was written.
+## Layout
 
-The receiver rows (regulation to preamble_level above) come from runs with the first cut's peak detector. At slow_cold and slow_hot it could not lift vpk far enough above vset at 1.08 V, so LimGm attacked at about 1 dB/us instead of its 3.5 to 3.9 dB/us, the regulation runs there were still moving when they ended and the bits runs at slow_cold read every bit as a one. The rebuilt peak detector was merged after those runs (commit d140208), and its own rows below come from its block runs in the receiver's sources. The receiver rows have not been re-run with it, except startup at slow_hot (3.76 us, idle gain 0.06 dB from the clamp) and regulation at tt, which reads +0.67 dB at 5 mV and is still moving at 26 us at 50 mV.
+The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. All three cells have zero DRC errors in the kit's KLayout deck and match LVS (`signoff run signoff/core.toml --only drc,lvs`, commit of this layout's merge). From its extracted layout the peak detector reads -2.45% peak error at tt and -5.63% at slow_cold, against -1.25% on the schematic, because its rectifier's internal nodes sit behind 40 to 80 kohm loads and the wiring adds 10 to 55 fF to them. LimGm is drawn but still simulated from its schematic, because its testbench reads device probes that an extracted netlist renumbers.
+
+![Core layout](doc/plots/core_layout.png)
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver testbenches now take 7 to 9 CPU seconds per microsecond of transient, about twice the first cut's, so a whole `.ci/run` is well over its budget of 10,000 CPU seconds. The whole `.ci/run` was not repeated on a clean clone after the block changes listed in `doc/failures.rst`, so the last clean-clone run (SIGNOFF OPEN, 25 to 28 minutes) belongs to the first cut.
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. A whole `.ci/run` takes about 27,000 CPU seconds, about 75 minutes on 8 cores, against its budget of 10,000 CPU seconds.
 
 ## Getting started
 
