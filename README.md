@@ -33,11 +33,11 @@ The figures below come from one whole `signoff run signoff/surga.toml` of commit
 | rise_undershoot | rise | 0.74 dB at fast_cold | at most 1 dB | yes |
 | attack | rise | 2.84 dB/us at slow_cold | at least 1 dB/us | yes |
 | release | release, from 5 and 50 mV | 0.0340 to 0.0604 dB/us | 0.032 to 0.0625 dB/us | yes |
-| mismatch | mismatch, 30 samples at slow_cold | 0.85 dB | at most 1 dB | yes |
+| mismatch | mismatch, 30 samples at slow_cold | 0.85 dB (schematic); 1.7 dB with the extracted peak detector | at most 1 dB | schematic only |
 | startup, idle_gain (own) | startup | 4.40 us, 0.61 dB at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
 | peakdet_stability, cga_stability | stability | 59.7 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
-| peak_error (own) | peakdet | +1.52% at fast_cold | within 3% | yes |
+| peak_error (own) | peakdet | +1.52% at fast_cold (schematic); -5.63% at slow_cold extracted | within 3% | schematic only |
 | hold_time_constant (own) | peakdet | 0.88 us at slow_hot | at most 1 us | yes |
 | one_zero_ratio (own) | bits, 50 mV | 9.6 dB at slow_cold | 11 to 13 dB | no |
 | preamble_level (own) | bits | +8.4 dB at slow_cold, 50 mV | within 1 dB | no |
@@ -54,7 +54,7 @@ The figures below come from one whole `signoff run signoff/surga.toml` of commit
 
 ## Layout
 
-The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. All three cells have zero DRC errors in the kit's KLayout deck and match LVS (`signoff run signoff/core.toml --only drc,lvs`, commit of this layout's merge). From its extracted layout the peak detector reads -2.45% peak error at tt and -5.63% at slow_cold, against -1.25% on the schematic, because its rectifier's internal nodes sit behind 40 to 80 kohm loads and the wiring adds 10 to 55 fF to them. LimGm is drawn but still simulated from its schematic, because its testbench reads device probes that an extracted netlist renumbers.
+The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. All three cells have zero DRC errors in the kit's KLayout deck and match LVS (`signoff run signoff/core.toml --only drc,lvs` on the sources of commit 4bce0f0). From its extracted layout (`signoff sim signoff/surga.toml peakdet` at the four corners, commit 4bce0f0) the peak detector reads -2.45% peak error at tt and -5.63% at slow_cold, against -1.25% on the schematic, because its rectifier's internal nodes sit behind 40 to 80 kohm loads and the wiring adds 10 to 55 fF to them. LimGm is drawn but still simulated from its schematic, because its testbench reads device probes that an extracted netlist renumbers.
 
 ![Core layout](doc/plots/core_layout.png)
 
