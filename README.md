@@ -36,7 +36,7 @@ The figures below come from one whole `signoff run signoff/surga.toml` of commit
 | mismatch | mismatch, 30 samples at slow_cold | 0.85 dB (schematic); 1.7 dB with the extracted peak detector | at most 1 dB | schematic only |
 | startup, idle_gain (own) | startup | 4.40 us, 0.61 dB at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
-| peakdet_stability, cga_stability | stability | 59.7 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
+| peakdet_stability, cga_stability | stability | 59.7 deg (peak detector, schematic), 40.4 deg extracted, and 88.3 deg (CGA) at fast_cold | at least 45 deg | schematic only |
 | peak_error (own) | peakdet | +1.52% at fast_cold (schematic); -5.63% at slow_cold extracted | within 3% | schematic only |
 | hold_time_constant (own) | peakdet | 0.88 us at slow_hot | at most 1 us | yes |
 | one_zero_ratio (own) | bits, 50 mV | 9.6 dB at slow_cold | 11 to 13 dB | no |
