@@ -290,4 +290,4 @@ N-well spacing between neighbouring PMOS devices
    PMOS devices of different nets placed side by side in LimGm broke the kit's n-well spacing rule. The gap between two devices is now set by the larger of their two needs, 1.8 um where their n-wells belong to different nets.
 
 Peak error of -5.6% at slow_cold from the extracted layout
-   The rectifier's internal nodes sit behind 40 to 80 kohm loads, and the wiring adds 10 to 55 fF to them (about 54 fF on xa and xn). The extracted detector reads -2.45% at tt and -5.43% at slow_cold (-5.63% after the power-up timer and the merged netlist), against +0.6% and -1.25% on the schematic. Four layouts were tried (spines at each net's own terminals, closer rows, resistors turned signal end up, both rectifier halves in every row), which brought tt from -25% to -2.45%. A detector that tolerates about 50 fF on those nodes is needed.
+   The rectifier's internal nodes sit behind 40 to 80 kohm loads, and the wiring adds 10 to 55 fF to them (about 54 fF on xa and xn). The extracted detector reads -2.45% at tt and -5.43% at slow_cold (-5.63% after the power-up timer and the merged netlist), against +0.6% and -1.25% on the schematic, and its loop margin at fast_cold falls from 59.7 to 40.4 deg. Four layouts were tried (spines at each net's own terminals, closer rows, resistors turned signal end up, both rectifier halves in every row), which brought tt from -25% to -2.45%. A detector that tolerates about 50 fF on those nodes is needed.
