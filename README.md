@@ -24,7 +24,7 @@ The figures below come from one whole `signoff run signoff/surga.toml` of commit
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
-| regulation | regulation, 0.5 to 50 mV | 0.31 dB at tt, 0.44 dB at slow_cold; 0.60 dB at slow_hot up to 10 mV (extracted peak detector, commit 4bce0f0), still moving at 20 and 50 mV; fast_cold not read | within 2 dB | no |
+| regulation | regulation, 0.5 to 50 mV | 0.31 dB at tt, 0.44 dB at slow_cold; 0.60 dB at slow_hot up to 10 mV (extracted peak detector, commit 4bce0f0), still moving at 20 and 50 mV; 0.56 dB at fast_cold up to 5 mV | within 2 dB | no |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
 | bits | bits, 0.5 and 50 mV | 0 errors | 0 | yes |
 | zero_drift | bits | 0.80 dB at fast_cold, 50 mV | at most 1 dB | yes |
