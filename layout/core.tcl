@@ -117,6 +117,16 @@ proc stack {x y} {
 # Devices. Each returns its terminals as {net x y up}, all on Metal2, up = 1 for a strap
 # to the channel above.
 
+# A Metal1 tab from the guard ring's lower left corner up to a Metal2 pad
+proc bulk_tab {net labels fixed ox oy} {
+    set bx [expr {$ox + [lindex $fixed 0]}]
+    set by [expr {$oy + [lindex [dict get $labels B] 1]}]
+    rect metal1 [expr {$bx - 0.15}] [expr {$by - 0.55}] [expr {$bx + 0.15}] $by
+    square via1 $bx [expr {$by - 0.3}] 0.1
+    square metal2 $bx [expr {$by - 0.3}] 0.2
+    return [list $net $bx [expr {$by - 0.3}] 0]
+}
+
 proc place_mos {name model nets params x y} {
     set w [micron [dict get $params w]]
     set l [micron [dict get $params l]]
@@ -177,12 +187,7 @@ proc mos_terminals {name nets nf x y} {
     lappend terminals [list $gate $ga [expr {$gy + 0.6}] 1]
 
     # bulk: a Metal1 tab under the ring's lower left corner
-    set bx [expr {$ox + [lindex $fixed 0]}]
-    set by [expr {$oy + [lindex [dict get $labels B] 1]}]
-    rect metal1 [expr {$bx - 0.15}] [expr {$by - 0.55}] [expr {$bx + 0.15}] $by
-    square via1 $bx [expr {$by - 0.3}] 0.1
-    square metal2 $bx [expr {$by - 0.3}] 0.2
-    lappend terminals [list $bulk $bx [expr {$by - 0.3}] 0]
+    lappend terminals [bulk_tab $bulk $labels $fixed $ox $oy]
     return $terminals
 }
 
@@ -211,12 +216,7 @@ proc place_res {name model nets params x y} {
         [list $top_net [expr {$ox + [lindex $r1 0]}] [expr {$oy + [lindex $r1 1]}] 1] \
         [list $bottom_net [expr {$ox + [lindex $r2 0]}] [expr {$oy + [lindex $r2 1]}] 0]]
     if {$body ne "vss"} {
-        set bx [expr {$ox + [lindex $fixed 0]}]
-        set by [expr {$oy + [lindex [dict get $labels B] 1]}]
-        rect metal1 [expr {$bx - 0.15}] [expr {$by - 0.55}] [expr {$bx + 0.15}] $by
-        square via1 $bx [expr {$by - 0.3}] 0.1
-        square metal2 $bx [expr {$by - 0.3}] 0.2
-        lappend terminals [list $body $bx [expr {$by - 0.3}] 0]
+        lappend terminals [bulk_tab $body $labels $fixed $ox $oy]
     }
     return $terminals
 }
