@@ -29,6 +29,26 @@ vst1 vsthold 0 0.55
 lhold vsthold vst1 1e6
 iref1 0 vref1 dc 0 ac 1
 
+* saturation probes: kit devices sized as MEA, MEB, MT0 and MTC, their terminals copied from
+* xlim1's own nodes through unity-gain sources, so they draw nothing from the cell and read
+* the same on the schematic and on the extracted layout. The layout draws MEA and MEB as two 4 um
+* fingers, which need more gate voltage than one 8 um finger, so their probes err towards less margin.
+emea_d mea_d 0 xlim1.fa 0 1
+emea_g mea_g 0 vpk1 0 1
+emea_s mea_s 0 xlim1.tl 0 1
+xprobe_mea mea_d mea_g mea_s 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
+emeb_d meb_d 0 xlim1.fb 0 1
+emeb_g meb_g 0 vset1 0 1
+emeb_s meb_s 0 xlim1.tl 0 1
+xprobe_meb meb_d meb_g meb_s 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
+emt0_d mt0_d 0 xlim1.tk 0 1
+emt0_g mt0_g 0 iptat1 0 1
+xprobe_mt0 mt0_d mt0_g 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+emtc_d mtc_d 0 xlim1.tl 0 1
+emtc_g mtc_g 0 xlim1.vcn 0 1
+emtc_s mtc_s 0 xlim1.tk 0 1
+xprobe_mtc mtc_d mtc_g mtc_s 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+
 * VGA control inputs, as the stages' input diodes
 xda1 c1a c1a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 xdb1 c1b c1b 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 m=1
@@ -65,10 +85,10 @@ vst4 st4 0 dc 0 ac 1
 .control
 set num_threads=1
 save i(vst1) i(vdd1) v(vref1) i(vst2) v(vref2) v(xlim2.vbot) v(outp) v(outn) i(vst4)
-save @n.xlim1.xmea.nsg13_lv_nmos[vds] @n.xlim1.xmea.nsg13_lv_nmos[vdss]
-save @n.xlim1.xmeb.nsg13_lv_nmos[vds] @n.xlim1.xmeb.nsg13_lv_nmos[vdss]
-save @n.xlim1.xmt0.nsg13_lv_nmos[vds] @n.xlim1.xmt0.nsg13_lv_nmos[vdss]
-save @n.xlim1.xmtc.nsg13_lv_nmos[vds] @n.xlim1.xmtc.nsg13_lv_nmos[vdss]
+save @n.xprobe_mea.nsg13_lv_nmos[vds] @n.xprobe_mea.nsg13_lv_nmos[vdss]
+save @n.xprobe_meb.nsg13_lv_nmos[vds] @n.xprobe_meb.nsg13_lv_nmos[vdss]
+save @n.xprobe_mt0.nsg13_lv_nmos[vds] @n.xprobe_mt0.nsg13_lv_nmos[vdss]
+save @n.xprobe_mtc.nsg13_lv_nmos[vds] @n.xprobe_mtc.nsg13_lv_nmos[vdss]
 
 * persistent results live in the const plot and must exist before any analysis
 setplot const
@@ -197,10 +217,10 @@ foreach drive 0.65 0.80 0.95
   alter vpk1 dc = $drive
   op
   let each = vector(4) + 10
-  let each[0] = @n.xlim1.xmea.nsg13_lv_nmos[vds] - @n.xlim1.xmea.nsg13_lv_nmos[vdss]
-  let each[1] = @n.xlim1.xmeb.nsg13_lv_nmos[vds] - @n.xlim1.xmeb.nsg13_lv_nmos[vdss]
-  let each[2] = @n.xlim1.xmt0.nsg13_lv_nmos[vds] - @n.xlim1.xmt0.nsg13_lv_nmos[vdss]
-  let each[3] = @n.xlim1.xmtc.nsg13_lv_nmos[vds] - @n.xlim1.xmtc.nsg13_lv_nmos[vdss]
+  let each[0] = @n.xprobe_mea.nsg13_lv_nmos[vds] - @n.xprobe_mea.nsg13_lv_nmos[vdss]
+  let each[1] = @n.xprobe_meb.nsg13_lv_nmos[vds] - @n.xprobe_meb.nsg13_lv_nmos[vdss]
+  let each[2] = @n.xprobe_mt0.nsg13_lv_nmos[vds] - @n.xprobe_mt0.nsg13_lv_nmos[vdss]
+  let each[3] = @n.xprobe_mtc.nsg13_lv_nmos[vds] - @n.xprobe_mtc.nsg13_lv_nmos[vdss]
   if vecmax(each) < 5
     let const.headroom = const.headroom + 1
   end

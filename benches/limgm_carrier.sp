@@ -3,7 +3,7 @@ Surga limgm testbench with the 10 MHz carrier: attack-side linear range
 
 .param fc=10meg coarse=1 fine=0 start=0.15
 
-* the peak detector on a 10 MHz carrier whose amplitude steps up by 15 mV every 0.4 us to 225 mV,
+* the peak detector on a 10 MHz carrier whose amplitude steps up by 15 mV every 0.6 us to 225 mV,
 * then to 300 mV, where LimGm clips its attack, and in a second run by 5 mV every 0.6 us
 * from the last coarse step that still releases
 vbias3 vdd3 0 {vdd}
@@ -17,16 +17,17 @@ xlb36 b3a b3a 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xlb37 b3m b3m 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 vcm3 vcmsource 0 0.65
 rcm3 vcmsource vcm3 10k
-venv1 env1 0 pwl(0 {coarse*0.090} 0.60u {coarse*0.090} 0.62u {coarse*0.105} 1.00u {coarse*0.105}
-+ 1.02u {coarse*0.120} 1.40u {coarse*0.120} 1.42u {coarse*0.135} 1.80u {coarse*0.135}
-+ 1.82u {coarse*0.150} 2.20u {coarse*0.150} 2.22u {coarse*0.165} 2.60u {coarse*0.165}
-+ 2.62u {coarse*0.180} 3.00u {coarse*0.180} 3.02u {coarse*0.195} 3.40u {coarse*0.195}
-+ 3.42u {coarse*0.210} 3.80u {coarse*0.210} 3.82u {coarse*0.225} 4.20u {coarse*0.225}
-+ 4.22u {coarse*0.300} 4.80u {coarse*0.300})
-venv2 env2 0 pwl(0 {fine*(start+0.005)} 0.80u {fine*(start+0.005)} 0.82u {fine*(start+0.010)}
-+ 1.40u {fine*(start+0.010)} 1.42u {fine*(start+0.015)} 2.00u {fine*(start+0.015)}
-+ 2.02u {fine*(start+0.020)} 2.60u {fine*(start+0.020)} 2.62u {fine*(start+0.025)}
-+ 3.20u {fine*(start+0.025)} 3.22u {fine*(start+0.030)} 3.80u {fine*(start+0.030)})
+venv1 env1 0 pwl(0 {coarse*0.090} 0.8u {coarse*0.090} 0.82u {coarse*0.105} 1.4u {coarse*0.105}
++ 1.42u {coarse*0.120} 2u {coarse*0.120} 2.02u {coarse*0.135} 2.6u {coarse*0.135}
++ 2.62u {coarse*0.150} 3.2u {coarse*0.150} 3.22u {coarse*0.165} 3.8u {coarse*0.165}
++ 3.82u {coarse*0.180} 4.4u {coarse*0.180} 4.42u {coarse*0.195} 5u {coarse*0.195}
++ 5.02u {coarse*0.210} 5.6u {coarse*0.210} 5.62u {coarse*0.225} 6.2u {coarse*0.225}
++ 6.22u {coarse*0.300} 7.4u {coarse*0.300})
+venv2 env2 0 pwl(0 {fine*start} 0.8u {fine*start} 0.82u {fine*(start+0.005)}
++ 1.4u {fine*(start+0.005)} 1.42u {fine*(start+0.010)} 2u {fine*(start+0.010)}
++ 2.02u {fine*(start+0.015)} 2.6u {fine*(start+0.015)} 2.62u {fine*(start+0.020)}
++ 3.2u {fine*(start+0.020)} 3.22u {fine*(start+0.025)} 3.8u {fine*(start+0.025)}
++ 3.82u {fine*(start+0.030)} 4.4u {fine*(start+0.030)})
 bcp sp3 0 v = 0.5 * (v(env1) + v(env2)) * sin(2 * pi * {fc} * time)
 bcn sn3 0 v = -v(sp3)
 rsp3 sp3 cp3 500
@@ -58,6 +59,7 @@ let att = 0
 let level = vector(10)
 let current = vector(10)
 let fine = vector(6)
+let drift = vector(6) + 1
 let step = 0
 let windowfail = 0
 
@@ -70,13 +72,13 @@ if vcentre < 0.2
   let failed = 1
 end
 
-* carrier run: average current into vst3 over the last 0.2 us of each amplitude
+* carrier run: average current into vst3 over the last 0.3 us of each amplitude
 alter vst3 dc = const.vcentre
-tran 1n 4.8u
+tran 1n 7.4u
 while const.step < 10
   let const.level[const.step] = 0.09 + 0.015 * const.step
-  let tend = 0.6u + 0.4u * const.step
-  let tbegin = tend - 0.2u
+  let tend = 0.8u + 0.6u * const.step
+  let tbegin = tend - 0.3u
   set tbegintext = "$&tbegin"
   set tendtext = "$&tend"
   let iwindow = 1
@@ -89,12 +91,20 @@ while const.step < 10
   let const.step = const.step + 1
 end
 
-* attack clip with the carrier, at 300 mV
+* attack clip with the carrier, at 300 mV. The clip engages only after node e has slewed down,
+* which takes most of a microsecond at slow_cold, so two windows must agree on it.
 let att = 1
-meas tran att avg i(vst3) from=4.6u to=4.8u
-if att = 1
+let early = 1
+meas tran att avg i(vst3) from=7.2u to=7.4u
+meas tran early avg i(vst3) from=7.0u to=7.2u
+if att = 1 or early = 1
   echo "limgm_carrier: no average current at 300 mV"
   let const.windowfail = 1
+else
+  if abs(att - early) > 0.02 * abs(att)
+    echo "limgm_carrier: the attack clip moves from $&early to $&att A at 300 mV"
+    let const.windowfail = 1
+  end
 end
 let const.att = -att
 setplot const
@@ -125,24 +135,29 @@ if start > 0 and att > 0 and failed = 0
   alterparam start = $starttext
   reset
   alter vst3 dc = const.vcentre
-  tran 1n 3.8u
+  tran 1n 4.4u
   let const.step = 0
   while const.step < 6
-    let tend = 0.8u + 0.6u * const.step
+    let tend = 1.4u + 0.6u * const.step
+    let tmiddle = tend - 0.15u
     let tbegin = tend - 0.3u
     set tbegintext = "$&tbegin"
+    set tmiddletext = "$&tmiddle"
     set tendtext = "$&tend"
-    let iwindow = 1
-    meas tran iwindow avg i(vst3) from=$tbegintext to=$tendtext
-    if iwindow = 1
+    let ifirst = 1
+    let isecond = 1
+    meas tran ifirst avg i(vst3) from=$tbegintext to=$tmiddletext
+    meas tran isecond avg i(vst3) from=$tmiddletext to=$tendtext
+    if ifirst = 1 or isecond = 1
       echo "limgm: no average current in the fine window ending at $tendtext"
       let const.windowfail = 1
     end
-    let const.fine[const.step] = iwindow
+    let const.fine[const.step] = (ifirst + isecond) / 2
+    let const.drift[const.step] = abs(isecond - ifirst)
     let const.step = const.step + 1
   end
   setplot const
-  print fine
+  print fine drift
   let first = -1
   let index = 0
   while index < 6
@@ -153,11 +168,19 @@ if start > 0 and att > 0 and failed = 0
   end
   if windowfail = 0 and first >= 0 and first <= 2
     let slope = (fine[first + 1] - fine[first + 3]) / 0.01
-    if slope > 0
-      let vlin_mv = att / slope * 1000
-      echo "vlin_mv = $&vlin_mv"
+    let moving = drift[first + 1]
+    if drift[first + 3] > moving
+      let moving = drift[first + 3]
+    end
+    if moving > 0.01 * att
+      echo "limgm: the current still moves by $&moving A in a window used for the slope"
     else
-      echo "limgm: the attack current does not grow above the crossing"
+      if slope > 0
+        let vlin_mv = att / slope * 1000
+        echo "vlin_mv = $&vlin_mv"
+      else
+        echo "limgm: the attack current does not grow above the crossing"
+      end
     end
   else
     echo "limgm: the fine steps do not find the crossing within 15 mV"

@@ -1,5 +1,5 @@
 * regulation: ones at amp_mv, from the maximum-gain clamp that the operating point leaves
-* 36 us covers the slowest acquisition (50 mV at slow_cold) and the slow part of the approach at slow_hot
+* 36 us covers the slowest acquisition (50 mV at slow_cold) and the approach to the setpoint after it
 .include benches/fixture.spice
 .param amp_mv = 5
 

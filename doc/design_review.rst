@@ -130,7 +130,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 24
      - At tt and 0.5 mV the output crept from 168.7 to 159 mV between 20 and 84 us.
      - risks regulation, agreement
-     - A regulation run with vref saved showed vref moving from 0.802 to 0.823 V while LimGm's current flowed through the 34 kohm follower, which is finding 22. vref is now stiff. The regulation runs of commit b206730 show what is left: an approach with a time constant of 2 to 2.5 us, the loop's linear bandwidth near the top of the gain law where k is lowest, and at slow_hot a slower part of a few hundredths of a dB that is not explained yet. The runs are 36 us long so that both end before the stillness check.
+     - A regulation run with vref saved showed vref moving from 0.802 to 0.823 V while LimGm's current flowed through the 34 kohm follower, which is finding 22. vref is now stiff. The regulation runs of commit b206730 show what is left: an approach with a time constant of 2 to 2.5 us, the loop's linear bandwidth near the top of the gain law where k is lowest, and at slow_hot a slower part of a few hundredths of a dB. A 60 us run at slow_hot and 50 mV with the loop's nodes saved traced that part to LimGm: at I_rel its fold mirror's cascode left saturation and took most of the rectified signal, so the loop ran about four times slower near the setpoint (doc/failures.rst, Approach near the setpoint). With a regulated cascode the slow_hot runs at 20 and 50 mV settle (0.621 and 0.571 dB, signoff sim of commit 769c2eb). The runs are 36 us long so that both end before the stillness check.
      - ``limgm`` (vref_ohm), ``regulation`` and its stillness check
    * - 25
      - MRS, MBL and MRI were longer than 10 um, and four load devices were single fingers wider than 10 um.
