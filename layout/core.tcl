@@ -15,6 +15,7 @@ set spine_pitch 0.8
 set margin 1.2
 set row_width 140
 set blocked {}
+set quiet {}
 
 # Numbers and netlists
 
@@ -153,7 +154,13 @@ proc mos_terminals {name nets nf x y} {
     set step [expr {[lindex $next 0] - [lindex $first 0]}]
     set terminals {}
     for {set i 0} {$i <= $nf} {incr i} {
-        set net [expr {$i % 2 ? $source : $drain}]
+        # with an even finger count the drain takes the inner strips, each shared by two
+        # fingers, so it carries half the junction area of the outer ones
+        if {$nf % 2} {
+            set net [expr {$i % 2 ? $source : $drain}]
+        } else {
+            set net [expr {$i % 2 ? $drain : $source}]
+        }
         set cx [expr {$ox + [lindex $first 0] + $i * $step}]
         set cy [expr {$oy + [lindex $first 1]}]
         lappend terminals [list $net $cx $cy 0]
@@ -291,7 +298,9 @@ proc net_count {names up} {
         }
         foreach net $list {if {$net ni $nets} {lappend nets $net}}
     }
-    return [llength $nets]
+    set count [llength $nets]
+    foreach net $nets {if {$net in $::quiet} {incr count 2}}
+    return $count
 }
 
 # Space to the next device in a row. N-wells keep their 0.62 um apart, and one whose
@@ -431,12 +440,14 @@ proc draw {cell rows labels {splits {}} {flips {}}} {
             lassign $t net tx ty up
             set key [list [expr {$channel + $up}] $up $net]
             if {![dict exists $tracks $key]} {
+                if {$net in $::quiet && $slot($up) > 0} {incr slot($up)}
                 if {$up} {
                     set ty0 [expr {$upper + $slot(1) * $pitch}]
                 } else {
                     set ty0 [expr {$lower - $slot(0) * $pitch}]
                 }
                 incr slot($up)
+                if {$net in $::quiet} {incr slot($up)}
                 dict set tracks $key [list $ty0 $tx $tx]
             }
             lassign [dict get $tracks $key] ty0 xa xb
@@ -480,15 +491,16 @@ proc draw {cell rows labels {splits {}} {flips {}}} {
             set xs [expr {$column * $spine_pitch}]
             set free 1
             foreach other [concat $taken $::blocked] {
-                lassign $other x1 y1 x2 y2
-                if {$xs > $x1 - $spine_pitch / 2 && $xs < $x2 + $spine_pitch / 2 && $ya < $y2 && $yb > $y1} {
+                lassign $other x1 y1 x2 y2 owner
+                set clear [expr {$net in $::quiet || $owner in $::quiet ? 1.5 * $spine_pitch : $spine_pitch / 2}]
+                if {$xs > $x1 - $clear && $xs < $x2 + $clear && $ya < $y2 && $yb > $y1} {
                     set free 0
                     break
                 }
             }
             if {$free} break
         }
-        lappend taken [list $xs $ya $xs $yb]
+        lappend taken [list $xs $ya $xs $yb $net]
         dict set spines $net $xs
     }
     dict for {key value} $tracks {
@@ -537,13 +549,16 @@ proc draw {cell rows labels {splits {}} {flips {}}} {
 # its signal end upwards. In each input quad every half-pair and its reference replica
 # have the same centroid (slots 1 8 10, 2 6 11, 3 5 12, 4 7 9), and the tails alternate ABBA.
 
+# The rectifier's load and gain-stage nets sit behind 20 to 80 kohm, so each keeps a free
+# track and a free spine column on either side.
+set quiet {xa xab xn xnb ya yab yn ynb fa fab fn fnb}
 draw peakdet {
     {XRP1 XRP2 XRLA1 XRLA2 XRLAB1 XRLAB2 XRLN1 XRLN2 XRLNB1 XRLNB2 XRYA1 XRYA2 XRYA3 XRYA4
      XRYAB1 XRYAB2 XRYAB3 XRYAB4 XRYN1 XRYN2 XRYN3 XRYN4 XRYNB1 XRYNB2 XRYNB3 XRYNB4 XCH XCT}
     {dummy:XMSA1 XMSA1 XMRSA1 XMWA1 XMRWA1 XMWA2 XMRSA2 XMRWA2 XMSA2 XMRWA3 XMSA3 XMRSA3 XMWA3 dummy:XMSA1}
     {dummy:XMSN1 XMSN1 XMRSN1 XMWN1 XMRWN1 XMWN2 XMRSN2 XMRWN2 XMSN2 XMRWN3 XMSN3 XMRSN3 XMWN3 dummy:XMSN1}
     {XMXA1 XMXA2 XMXA3 XMXA4 XMXA5 XMXN1 XMXN2 XMXN3 XMXN4 XMXN5}
-    {XMFA XMFAB XMIA XMIAB XMKA XMKAB XMBOTA XMCQ XMCQR XMCBL XMHV
+    {XMFA XMFAB XMIA XMIAB XMKA XMKAB XMBOTA XMCQ XMCQ2 XMCQR XMCQR2 XMCBL XMHV
      XMFN XMFNB XMIN XMINB XMKN XMKNB XMBOTN XMI1N XMI2N}
     {XMI3A1 XMI3A2 XMI3A3 XMI3A4 XMI3A5 XMI3A6 XMI3A7 XMI3N1 XMI3N2 XMI3N3 XMI3N4 XMI3N5 XMI3N6 XMI3N7}
     {XMQA1 XMQA2 XMPA XMPAB XMQA3 XMQA4 XMDA XMOA XMHD XMQN1 XMQN2 XMPN XMPNB XMQN3 XMQN4 XMI1P XMI2P}
@@ -551,10 +566,11 @@ draw peakdet {
     {XMTD2 XMTN1 XMRTN1 XMRTN2 XMTN2 XMTN3 XMRTN3 XMRTN4 XMTN4 XMTN5 XMRTN5 XMRTN6 XMTN6 XMTN7 XMRTN7 XMRTN8 XMTN8}
     {XMB1 XMB2 XMB3 XMB4 XMW1 XMW2 XMW3 XMW4 XMW5 XMW6 XMW7 XMW8 XMW9 XMW10 XMW11 XMW12 XMW13
      XMW14 XMW15 XMW16 XMS0}
-    {XMIQ XMIQR XMBL XMSN XMCD1 XMCD2 XMTI}
+    {XMIQ XMIQ2 XMIQR XMIQR2 XMBL XMSN XMCD1 XMCD2 XMTI}
     {XMPP1 XMPP2 XMPT1 XMPT2 XMSP1 XMSP2 XMSP3 XMSP4 XMSP5 XMSP6 XMSP7 XMSP8}
     {XMSP9 XMSP10 XMSP11 XMSP12 XMSP13 XMSP14 XMSP15 XMSP16 XMSP17 XMSQ XMCS}
 } {hold} {} {XRLA1 XRLA2 XRLAB1 XRLAB2 XRLN1 XRLN2 XRLNB1 XRLNB2}
+set quiet {}
 
 # LimGm and its control generator. The input pair is drawn in halves, ABBA between
 # dummies; the attack and release units of the PTAT mirror alternate about the release
