@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the whole ``signoff run signoff/surga.toml -j 6`` of commit b206730 on the schematic (build/signoff/full2), read as the time from each run's deck to its last log. Six runs shared an 8-core host with two other single-thread simulations, so the wall time is at most about 25% above the CPU time. The regulation runs there ended at 26 to 36 us; they all run 36 us now, which adds about 15% to that row.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit a00efe0 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.7 cores busy on average), so the wall time is close to the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -14,72 +14,72 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - fast_cold (s)
    * - regulation
      - 8
-     - 2561
-     - 2322
-     - 1937
-     - 2180
+     - 4149
+     - 4447
+     - 3783
+     - 4533
    * - bits
      - 3 of 86 us
-     - 1858
-     - 1799
-     - 1592
-     - 1849
+     - 2861
+     - 2955
+     - 2698
+     - 3191
    * - rise
      - 2 of 40 us
-     - 594
-     - 612
-     - 561
-     - 652
+     - 1098
+     - 1185
+     - 1034
+     - 1180
    * - release
      - 2 of 50 us
-     - 612
-     - 669
-     - 568
-     - 635
+     - 1085
+     - 1249
+     - 1027
+     - 1167
    * - startup
      - 1 of 22 us
-     - 57
-     - 63
-     - 51
-     - 61
+     - 101
+     - 113
+     - 92
+     - 108
    * - mismatch
      - 30 samples
      - 
-     - 2007
+     - 4141
      - 
      - 
    * - askdet
      - 1
+     - 184
+     - 189
      - 174
-     - 177
-     - 158
-     - 174
-   * - limgm, limgm_carrier
-     - 1 each
-     - 121
-     - 122
-     - 89
-     - 97
+     - 184
    * - peakdet
      - 1
-     - 49
-     - 49
-     - 49
-     - 51
+     - 148
+     - 148
+     - 157
+     - 140
+   * - limgm, limgm_carrier
+     - 1 each
+     - 178
+     - 198
+     - 157
+     - 191
    * - comparator
      - 1
-     - 45
-     - 44
-     - 44
-     - 44
+     - 50
+     - 49
+     - 48
+     - 50
    * - vga, vga_stage, cga, bias, stability
      - 1 each
-     - 70
-     - 78
-     - 65
-     - 71
+     - 95
+     - 89
+     - 82
+     - 94
 
-The whole run took about 25,000 s, and with the 36 us regulation runs, the two planted faults (the static limgm testbench and the bias testbench at every corner) and ``signoff/core.toml`` it comes to about 27,000 CPU seconds, against a budget of 10,000. The receiver testbenches take 7 to 10 CPU seconds per microsecond of transient, so they alone are about 85% of the run.
+The receiver's testbenches took about 44,800 s of the run, and the whole `.ci/run`, with the two planted faults and `signoff/core.toml`, took 99.9 minutes and 45,980 CPU seconds (user time), against a budget of 10,000. The receiver testbenches take 11 to 15 CPU seconds per microsecond of transient, and they are about 90% of the run. The figures before the core was extracted (commit b206730, schematic) were about 27,000 CPU seconds: the extracted peak detector and storage unit, the regulation runs at 36 us and the 30 mismatch samples on the extracted detector account for the rise.
 
 What was done to cut it:
 
@@ -87,3 +87,10 @@ What was done to cut it:
 - The LimGm testbench was split, so that its carrier run no longer carries the VGA, the CGA and two more LimGm copies. The two parts take 123 s against 266 s before, and the release fault runs only the static part.
 - Rise and release runs stop when their figures are measured (40 and 50 us instead of 50 and 60 us), and the mismatch ramp is 24 us instead of 40 us at the same slope.
 - Looser integration was tried on the bits testbench at slow_cold and fast_cold against reltol 1e-4 with gear: reltol 1e-3, and trtol 50 with a 4 ns step, cut the time by 45 to 80%, but the 50 mV runs stopped with a time step too small at the end of the power-up hold, and with trtol 50 the zero drift at 0.5 mV moved by 5.5% (slow_cold) and 2.6% (fast_cold), over the 2% allowed. Neither was adopted.
+
+Where the time goes
+-------------------
+
+A receiver run spends its time evaluating devices. A 2 us regulation run at tt with amp_mv 5 (a copy of that run's folder from commit b206730, schematic, cut to 2 us, with ngspice's rusage, reltol 1e-4 and gear) took 21.5 s, of which 19.0 s were the matrix load, 1.4 s the factorisation and 0.4 s the solution, over 3003 time points (792 of them rejected by the truncation error test) and 3.7 Newton iterations each. The same run for 6 us took 56.4 s with the default sparse solver and 53.5 s with KLU, so the solver is not worth changing. The leaf cells hold 341 transistors after parallel units are merged into one device each (the VGA stage and the coupling are placed more than once), and most of the rest are series stacks and mirror units on distinct nets, which cannot be merged.
+
+LimGm from its extracted layout makes every testbench that holds it slower. A regulation run at tt with amp_mv 5 took 694 CPU seconds with limgm extracted against 485 s from its schematic (+43%, reading 0.6799 against 0.6791 dB), the limgm testbench 133 to 340 s against 64 to 103 s, and limgm_carrier 111 to 121 s against 68 to 70 s (`signoff sim` runs of commit 98317ff).

@@ -168,6 +168,11 @@ Top clamp past the knee of the gain law
 Rate spread over the corners
    The release runs from 0.0356 to 0.0571 dB/us over the four corners, a spread of 1.60 against 1.5. The rppd and MIM corners move together (both high at wcs), so 1/(R C) alone spans 1.49 and any residual tracking error takes it past 1.5. Cascoding the PTAT core, running the control pair at the core's density with cascoded unit mirrors, and removing the sink leakage were tried in turn. Both rate windows are still met at every corner.
 
+Fold mirror cascode at the release current
+   At the loop's equilibrium the rectifier carries only I_rel, 4 to 7 nA, so its two stacked diodes (MNRC and MNR) put c at 0.23 V at slow_hot, 46 mV above nm. The fold mirror's cascode MNMC then left saturation, and its output conductance (about 370 nS) took most of the pair's current away from the rectifier (about 70 nS at 7 nA). The knee between release and attack widened to about 5 mV, and the equilibrium, only I_rel / Gm = 0.7 mV above the knee's start, sat inside it. LimGm alone read 2.3 uS at its crossing at slow_hot, 6.6 uS at tt and 7.0 uS at slow_cold, against 9.7 to 13.3 uS 10 to 20 mV above it, and the crossing itself moved 1.6 mV between the corners. Raising c by a longer MNRC or a higher sn lost up to 40% of I_att at slow_hot, because the stack must also reach I_att below the fold cascode's limit near 0.85 V, and removing the cascode left 0.9 uS.
+
+   MNMC is now a regulated cascode. A booster (MNBS, loaded by MPBS at u0) holds nm 6 to 13 mV under na, so the mirror's output conductance stays near 15 nS with only 2 UT across MNMC, and MND and MNM are twice as wide, which lowers na by 35 mV. A DC sweep of LimGm alone now reads 8.4, 9.8, 9.1 and 9.3 uS at the crossing at slow_hot, tt, slow_cold and fast_cold, and the crossing moves 0.6 mV between the corners. During a release the booster runs its output to vdd, and with the first 16/1 um MNMC it took 1.3 us to come back once vpk rose 10 mV above vset. MNMC is now 8/0.5 um, which brings that back to 0.46 us at slow_hot and slow_cold for vpk 10 mV above vset, and to 0.8 us at tt and fast_cold for 5 mV above it, against 0.3 to 0.55 us without the booster.
+
 ASK detector and comparator
 ---------------------------
 
@@ -229,7 +234,27 @@ Acquisition at 50 mV outlasting the preamble
    At slow_cold and slow_hot the output still stands 5 to 9 dB above the setpoint at the end of the 20 us preamble at 50 mV, because vst must travel 150 to 240 mV at 7 to 13 mV/us, and the gain law's slope falls from about 400 dB/V in its middle to under 100 dB/V near the top, so the average attack over the whole shed is 2.5 to 3 dB/us against the 3.6 to 4.6 dB/us that LimGm gives at the loop's working positions. Three changes were made in turn: the cascode bias of LimGm's control generator no longer has a zero-current state (which had held slow_cold at the top clamp), the top clamp moved down to the knee of the law, and the power-up timer ends about 2 us after the bias starts. The bits still come out right at every corner, since the first zero comes 4 us after the preamble, but the preamble_level row is not met at the slow corners. A faster attack while the output is far above the setpoint (a second, clipped stage above LimGm's linear range) would be needed.
 
 Approach near the setpoint
-   After the attack the output approaches its final level with a time constant of about 2 us at tt and 2.5 us at slow_cold, and at slow_hot a slower part is left of a few hundredths of a dB that still moves 0.007 dB/us at 29 to 32 us. The fast part follows from the loop's linear bandwidth, (C1 + C2) / (Gm vpk k / 8.686), which is about 1 us in the middle of the gain law and 2 us near its top, where the small inputs sit. The slow part at slow_hot is not explained yet. The regulation runs are 36 us long, so that both have ended before the stillness check.
+   After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.
+
+   With the regulated cascode in LimGm the regulation testbench reads as follows (schematic LimGm, extracted peak detector and storage unit).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - before
+        - after
+      * - slow_hot, 50 mV
+        - still moving, -0.0087 dB/us
+        - 0.57 dB, -0.0029 dB/us
+      * - slow_hot, 20 mV
+        - still moving, -0.0056 dB/us
+        - 0.62 dB, -0.0009 dB/us
+      * - tt, 5 mV
+        - 0.68 dB, 0.0000 dB/us
+        - 0.66 dB, 0.0000 dB/us
+
+   At slow_hot and 50 mV the level ends 0.05 dB above the 0.52 dB that the 60 us run was heading for, because LimGm's crossing there moved from 1.5 mV to 0.8 mV under vset.
 
 Testbenches
 -----------
@@ -291,3 +316,30 @@ N-well spacing between neighbouring PMOS devices
 
 Peak error of -5.6% at slow_cold from the extracted layout
    The rectifier's internal nodes sit behind 40 to 80 kohm loads, and the wiring adds 10 to 55 fF to them (about 54 fF on xa and xn). The extracted detector reads -2.45% at tt and -5.43% at slow_cold (-5.63% after the power-up timer and the merged netlist), against +0.6% and -1.25% on the schematic, and its loop margin at fast_cold falls from 59.7 to 40.4 deg. Four layouts were tried (spines at each net's own terminals, closer rows, resistors turned signal end up, both rectifier halves in every row), which brought tt from -25% to -2.45%. A detector that tolerates about 50 fF on those nodes is needed.
+
+Three circuit changes for the extracted detector's peak error
+   Added capacitance on the schematic at slow_cold shows where the loss comes from: 50 fF on each of xa, xab, xn and xnb moves the error from -1.25% to -3.09% and 100 fF to -6.02%, so it grows with the square of the load time constant, while 20 fF on the gain-stage outputs gives -2.25%, 20 fF on the followers -1.50% and 60 fF on the pairs' sources nothing. Three changes were simulated on the schematic, in copies of the peak detector testbench's run folders of commit b206730 with the netlist edited, at the four corners (the smaller hold capacitor at slow_cold and slow_hot only). Twice the current in both stages with half the load segments, on the same devices, cut the loss from the extracted-like capacitance from 3.1% to 0.9%, but the pairs moved into moderate inversion, the first stage's gain fell, and the bleed replica's lift referred to the input grew, to +3.0% at tt and +6.1% at slow_hot. Twice the first-stage devices as well kept the gain, but the reference stacks' gates on vpk made the hold time constant 1.07 us at slow_cold and 1.30 us at slow_hot, a smaller hold capacitor (0.22 pF) still left 1.15 us, and doubling the bleed and its replica with it moved the error to +5 to +10%. None was kept. The detector's accuracy rests on the lift matching the droop through a first stage whose gain must not move, so a lower load impedance needs a new first stage, not a scaled one.
+
+Coupling of the load nets to the gain stage
+   In the extracted detector xa carried 6.5 fF to ya, which the gain stage drives in antiphase about three times larger, so it weighed like 26 fF. The load, follower and gain-stage nets now keep a free track and a free spine column on either side. xa fell from 54 to 39 fF and the peak error at slow_cold from -5.63% to -5.08% (`signoff run signoff/core.toml` of commit ee06625, extracted), and the detector's loop margin at fast_cold rose from 40.4 to 41.3 deg (`signoff sim` of the stability testbench with the same layout, extracted). About 23 fF of xa is to ground, spread over its tracks across the input quad.
+
+A cascoded first stage and a negative capacitance on the load nets
+   Where the extracted loss sits was read by deleting the extracted wiring capacitance of one group of nets at a time, in copies of the run folder of `signoff sim signoff/core.toml peakdet --corner slow_cold` (commit 3ddd4be, -5.08%): without it on the four load nets the detector reads -2.95%, on the gain-stage outputs -3.69%, on the followers -4.91%, and on the pairs' sources, the rectifier's tails and the mirror node together -4.19%. So even a load net with no wiring at all leaves about 1.7% to find elsewhere. Two changes were then simulated on that extracted netlist, edited, with ideal bias sources, at the corners named. A 4/0.5 um cascode on each load net, its gate at vcm + 0.25 V, takes the quad's drains and half of the load nets' wiring off them: -2.29% at slow_cold, but +2.32% at tt, +11.3% at slow_hot and +1.00% at fast_cold. The pairs' drains then sit only about 0.1 V above their sources, and the error depends steeply on that margin (at slow_cold +5.06%, -2.29% and -3.13% for vcm + 0.20, 0.25 and 0.35 V; at slow_hot +31.9%, +11.3% and +2.65% for 0.20, 0.25 and 0.30 V), and the hold time constant grew to 1.00 us at slow_cold and 1.11 to 1.26 us at slow_hot, against at most 1 us. A cross-coupled pair with a capacitor between its sources (1 uA tails, 2/0.5 um devices) on each pair of load nets, meant as a negative capacitance of half the capacitor, overshot instead: with 60 fF the error went from -5.08% to +8.0% at slow_cold and from -2.39% to +3.8% at slow_hot, and 120 fF gave +23.4%, +10.5% and +12.0% at tt. The load nets swing far beyond the pair's linear range between the crests, so the pair regenerates rather than cancels capacitance. Neither was kept. Every change that raised vpk toward the crest also lengthened the hold time constant, which is already 0.94 us at slow_hot on the extracted layout, so a repair of the peak error must shorten the hold as well.
+
+A larger hold capacitor for the detector's loop margin
+   The detector's loop crosses unity near 15 MHz at fast_cold on the extracted layout, with -122 deg at 10 MHz and -152 deg at 20 MHz (stability testbench, `signoff sim` at fast_cold, commit 3ddd4be), so a lower crossover would buy margin. In copies of that run folder and of the peak detector's, the hold capacitor was made two and three times larger, with one more bleed unit so that the hold time constant stays near 1 us: the margin at fast_cold rose from 41.3 to 61.9 deg (2x) and 70.0 deg (3x), but the peak error fell to -13.8% at slow_cold, -10.1% at tt and -8.2% at fast_cold. The hold capacitor is only about half of vpk's capacitance (the reference stacks' gates and LimGm's input are the rest), so twice its area with twice the bleed shortened the hold time constant to 0.62 us at slow_cold, and three times its area brought it back to 0.83 us with the same -13.9%. The error follows the charge the rectifier must deliver at each crest, not the droop, and a second bleed unit doubles it. Not kept.
+
+Loop margin at fast_cold on the extracted layout
+   The detector's loop margin at fast_cold was 41.3 deg against 45 with the extracted layout. Two changes brought it to 45 deg or more. The layout script put a two-finger device's drain on both outer strips, which carry twice the junction area and perimeter of the shared inner one, so the load nets, the pairs' drains and the gain-stage outputs carried the larger share. Drains now take the inner strips of every device with an even finger count, and the gain-stage PMOS devices have two fingers so that their output is one shared strip: the margin rose to 44.1 deg and the peak error at slow_cold from -5.08% to -4.48% (`signoff run signoff/core.toml` of the working tree with these two changes only, before commit 0c0c702 and not committed on its own; DRC and LVS clean). The rest came from the charge mirror's node d, whose diode MDA carries only the one keep-alive unit while the rectifier is held near its conduction current, so its pole sits close to the loop's crossover. Two keep-alive units, with two replica units taking them back out of vpk, gave 45.3 deg (three units 46.5 deg) in edited copies of that tree's extracted stability and peak detector run folders, where the replica, which does not cancel the mirrored units exactly (MOA works at a lower VDS than MDA), moved the peak error at slow_cold from -4.48% to -4.74% (-5.09% with three units). Two units are kept and drawn: the stability testbench reads 47.4 to 69.7 deg over the four corners, and the peak detector -4.38% at slow_cold, -1.51% at tt, -1.67% at slow_hot and -0.16% at fast_cold, with hold time constants of 0.71 to 0.93 us (`signoff sim` runs of both testbenches at commit 0c0c702, extracted). In the 30-sample mismatch run at slow_cold (`signoff sim`, same layout) the spread widened while the mean fell: 0.15 to 1.55 dB, 10 outside, against 0.51 to 1.61 dB, 14 outside, with the earlier layout and one unit.
+
+LimGm from its extracted layout
+-------------------------------
+
+Saturation margins read from renumbered devices
+   The limgm testbench read vds and vdss from the cell's own MEA, MEB, MT0 and MTC, which the extracted netlist renumbers, so limgm could only be simulated from its schematic. The testbench now holds four kit devices of the same sizes whose terminals copy the cell's nodes (vpk, vset, iptat, fa, fb, tl, tk and vcn) through unity-gain sources, so they draw nothing from the cell. On the schematic they read what the old probes read (127.8 mV at tt and 97.8 mV at slow_cold). On the extracted layout at slow_cold, with vpk forced to 1.2 V the input device reads -83 mV, and with vpk and vset both at 0.45 V the tail cascode reads -127 mV.
+
+Attack clip read before it had settled
+   The carrier testbench took the attack clip from 0.38 to 0.58 us after the step to 300 mV. On the extracted layout at slow_cold node e, the clip's return diode with 62 fF of wiring on it, was still slewing down then, so the testbench read 502 nA against the static clip of 415 nA. Node c switched as late, so the coarse step at 180 mV still read as releasing, the fine steps began one coarse step higher and took the slope 20 to 30 mV above the crossing, and vlin read 81.6 mV against 57.3 mV on the schematic. Every amplitude step now lasts 0.6 us, the fine steps start from the last releasing level, the clip counts only when two windows 0.2 us apart agree within 2%, and neither fine window used for the slope may move by more than 1% of the clip. The layout and the schematic now agree within 2.1 mV at every corner.
+
+Tail cascode margin lower on the layout
+   At slow_cold the extracted tail cascode keeps 83 mV against 98 mV on the schematic, because tl sits 15 mV lower. The layout draws MEA and MEB as two 4 um fingers each, where the schematic has one 8 um finger, and at the same current a 4 um finger needs 15.2 mV more gate voltage at slow_cold (14.5 mV at tt). The row asks for 50 mV, so it is still met. At slow_hot, where the input device sets the margin, the layout keeps 35 mV against 22 mV on the schematic.

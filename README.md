@@ -20,47 +20,52 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/surga.toml` of commit b206730 at tt, slow_cold, slow_hot and fast_cold, on the schematic with estimated wire loads. Each row shows the worst figure over the four corners. The regulation runs of that run at slow_hot and fast_cold ended before their testbench was set to 36 us, so the regulation figures there are not given. Since then the peak detector and the storage unit are simulated from their extracted layouts (capacitance only), and LimGm from its schematic (see below); no whole run has been made with them yet. The peak detector's own figures from its extracted layout are given after the table. What misses, and why, is listed in `signoff/pending`.
+The figures below come from one whole `.ci/run` on a clean clone of commit a00efe0 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
-| regulation | regulation, 0.5 to 50 mV | 0.31 dB at tt, 0.44 dB at slow_cold; 0.60 dB at slow_hot up to 10 mV (extracted peak detector, commit 4bce0f0), still moving at 20 and 50 mV; 0.56 dB at fast_cold up to 5 mV | within 2 dB | no |
+| regulation | regulation, 0.5 to 50 mV | 0.76 dB at slow_cold, 0.5 mV (0.32 to 0.76 dB) | within 2 dB | yes |
+| low_input (stretch) | regulation, 0.2 mV | no figure at slow_hot: the level never stood 3 dB above its final value, so the testbench refuses the run | within 2 dB | not measured |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
 | bits | bits, 0.5 and 50 mV | 0 errors | 0 | yes |
-| zero_drift | bits | 0.80 dB at fast_cold, 50 mV | at most 1 dB | yes |
+| zero_drift | bits | 0.79 dB at fast_cold, 50 mV | at most 1 dB | yes |
 | power, power_low | bits | 0.72 mW at tt | at most 1.2 mW (0.8 mW) | yes |
-| rise_settle | rise | 7.9 us at slow_hot | at most 30 us | yes |
-| rise_undershoot | rise | 0.74 dB at fast_cold | at most 1 dB | yes |
-| attack | rise | 2.84 dB/us at slow_cold | at least 1 dB/us | yes |
-| release | release, from 5 and 50 mV | 0.0340 to 0.0604 dB/us | 0.032 to 0.0625 dB/us | yes |
-| mismatch | mismatch, 30 samples at slow_cold | 0.85 dB (schematic); 1.7 dB with the extracted peak detector | at most 1 dB | schematic only |
-| startup, idle_gain (own) | startup | 4.40 us, 0.61 dB at slow_cold | at most 5 us, within 1 dB | yes |
+| rise_settle | rise | 8.9 us at slow_hot | at most 30 us | yes |
+| rise_undershoot | rise | 0.81 dB at fast_cold | at most 1 dB | yes |
+| attack | rise | 2.83 dB/us at slow_cold | at least 1 dB/us | yes |
+| release | release, from 5 and 50 mV | 0.0343 to 0.0601 dB/us | 0.032 to 0.0625 dB/us | yes |
+| mismatch | mismatch, 30 samples at slow_cold | 1.55 dB, 10 of 30 outside (0.15 to 1.55 dB) | at most 1 dB | no |
+| startup, idle_gain (own) | startup | 4.14 us, 0.69 dB at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
-| peakdet_stability, cga_stability | stability | 59.7 deg (peak detector, schematic), 40.4 deg extracted, and 88.3 deg (CGA) at fast_cold | at least 45 deg | schematic only |
-| peak_error (own) | peakdet | +1.52% at fast_cold (schematic); -5.63% at slow_cold extracted | within 3% | schematic only |
-| hold_time_constant (own) | peakdet | 0.88 us at slow_hot | at most 1 us | yes |
-| one_zero_ratio (own) | bits, 50 mV | 9.6 dB at slow_cold | 11 to 13 dB | no |
-| preamble_level (own) | bits | +8.4 dB at slow_cold, 50 mV | within 1 dB | no |
-| limgm_attack (own) | limgm | 3.59 to 5.70 dB/us | 3.5 to 6 dB/us | yes |
-| limgm_release (own) | limgm | 0.0348 to 0.0564 dB/us | 0.032 to 0.0625 dB/us | yes |
+| peakdet_stability, cga_stability | stability | 47.4 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
+| peak_error (own) | peakdet | -4.37% at slow_cold (-0.15% at fast_cold) | within 3% | no |
+| peak_ringing, hold_time_constant (own) | peakdet | 0.12% at fast_cold, 0.92 us at slow_hot | at most 1%, at most 1 us | yes |
+| one_zero_ratio (own) | bits, 50 mV | 9.55 dB at slow_cold (11.0 dB at slow_hot) | 11 to 13 dB | no |
+| preamble_level (own) | bits | +9.50 dB at slow_cold, 50 mV; +1.70 dB at slow_cold, 5 mV | within 1 dB | no |
+| limgm_attack (own) | limgm | 3.58 to 5.68 dB/us | 3.5 to 6 dB/us | yes |
+| limgm_release (own) | limgm | 0.0349 to 0.0562 dB/us | 0.032 to 0.0625 dB/us | yes |
 | limgm_spread (own) | limgm | 1.49 at slow_hot | at most 1.5 | yes |
 | limgm_headroom (own) | limgm | 97.8 mV at slow_cold | at least 50 mV | yes |
-| limgm_linear_range (own) | limgm_carrier | 43.3 to 88.6 mV | 40 to 110 mV | yes |
-| vref_resistance, clamp_leakage (own) | limgm | 868 ohm, 0.40% at slow_hot | at most 2800 ohm, 5% | yes |
-| detector_law, detector_pole, detector_offset (own) | askdet | -2.16%, 323 to 540 kHz, 0.12 mV | 5%, 300 to 600 kHz, 5 mV | yes |
+| limgm_linear_range (own) | limgm_carrier | 48.0 to 90.1 mV | 40 to 110 mV | yes |
+| vref_resistance, clamp_leakage (own) | limgm | 868 ohm, 0.39% at slow_hot | at most 2800 ohm, 5% | yes |
+| detector_law, detector_pole, detector_offset (own) | askdet | -2.16%, 324 to 540 kHz, 0.12 mV | 5%, 300 to 600 kHz, 5 mV | yes |
 | hysteresis, comparator_delay (own) | comparator | 13.7 to 17.4 mV, 0.045 us | 10 to 20 mV, 0.3 us | yes |
+| ptat_fast_ramp, ptat_slow_ramp (own) | bias, 1 us and 1 ms ramps | 0.55 uA at slow_cold | 0.5 to 1.5 uA | yes |
+| cga_gain (own) | cga | 12.03 to 12.15 dB | 11 to 13 dB | yes |
 | vga_bandwidth (own) | vga_stage | 37.0 MHz at slow_hot | at least 30 MHz | yes |
 | vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | at most 8 nV/rtHz | no |
 
+The rows judged on the receiver model (fall_overshoot, fall_settle, yield, agc_stability, agreement) have no testbench yet.
+
 ## Layout
 
-The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. All three cells have zero DRC errors in the kit's KLayout deck and match LVS (`signoff run signoff/core.toml --only drc,lvs` on the sources of commit 4bce0f0). From its extracted layout (`signoff sim signoff/surga.toml peakdet` at the four corners, commit 4bce0f0) the peak detector reads -2.45% peak error at tt and -5.63% at slow_cold, against -1.25% on the schematic, because its rectifier's internal nodes sit behind 40 to 80 kohm loads and the wiring adds 10 to 55 fF to them. LimGm is drawn but still simulated from its schematic, because its testbench reads device probes that an extracted netlist renumbers.
+The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only). LimGm meets every one of its rows from its extracted layout (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners, commit 98317ff), but the receiver still simulates it from its schematic, because its extracted netlist makes every receiver run 43% slower (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
 
 ![Core layout](doc/plots/core_layout.png)
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. A whole `.ci/run` takes about 27,000 CPU seconds, about 75 minutes on 8 cores, against its budget of 10,000 CPU seconds.
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. A whole `.ci/run` took about 46,000 CPU seconds, 100 minutes on 8 cores (clean clone of commit a00efe0), against its budget of 10,000 CPU seconds.
 
 ## Getting started
 
