@@ -17,8 +17,8 @@ LATENCY = 1.0e-6
 # last one ends with its edge at 37.00 to 37.02 us, the zeros end at 53.00 us
 LAST_ONE_END = 37e-6
 ZEROS = (37.02e-6, 53e-6)
-RISE_STEP = 22e-6
-RELEASE_STEP = 26e-6
+RISE_STEP = 14e-6
+RELEASE_STEP = 14e-6
 RELEASE_FIT = (4e-6, 24e-6)
 STILL_DB_PER_US = 0.005
 OVERSHOOT_FIRST_DB = 3.0
@@ -27,7 +27,7 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"regulation": 36e-6, "bits": 86e-6, "rise": 40e-6, "release": 50e-6, "startup": 22e-6}
+STOP = {"regulation": 26e-6, "bits": 86e-6, "rise": 32e-6, "release": 38e-6, "startup": 22e-6}
 DETECTOR_WINDOW = (15e-6, 20e-6)
 
 

@@ -1,9 +1,11 @@
-* rise: acquired at from_mv from the maximum-gain clamp, then a 20 dB rising step at 22 us
+* rise: acquired at from_mv from a vst preset at least 9 dB above the setpoint, then a 20 dB rising step at 14 us
 .include benches/fixture.spice
 .param from_mv = 5
+.param preset_mv = {from_mv}
+.include benches/preset.spice
 
 vsup vdd 0 {vdd}
-venv env 0 pwl(0 {from_mv * 1e-3} 22u {from_mv * 1e-3} 22.02u {from_mv * 10e-3} 60u {from_mv * 10e-3})
+venv env 0 pwl(0 {from_mv * 1e-3} 14u {from_mv * 1e-3} 14.02u {from_mv * 10e-3} 60u {from_mv * 10e-3})
 
 .control
 set num_threads=1
@@ -11,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outp) v(outn)
-tran 2n 40u 0 2n
+tran 2n 32u 0 2n
 wrdata rise.dat v(outp) v(outn)
 .endc
 .end

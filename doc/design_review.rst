@@ -55,7 +55,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 9
      - All benches from power-up need about 140 CPU minutes before fits, mismatch and faults.
      - risks the CI time
-     - Only bits and startup start from power-up. Regulation, rise and release start from the maximum-gain clamp that the operating point leaves, with no preset. CPU time per bench is kept in the CPU table.
+     - Only bits and startup start from power-up. Regulation, rise and release start from a vst preset that the run finds on its own gain law, at least 9 dB above the setpoint. CPU time per bench is kept in the CPU table.
      - ``doc/cpu_time.rst``
    * - 10
      - A noise shift of 1 to 2 dB at 0.5 mV keeps a fall from 5 to 0.5 mV out of the +/-1 dB band, while a noiseless fall figure passes.
@@ -65,7 +65,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 11
      - A regulation run preset at the expected gain can only release upward by about 0.6 dB in 15 us, so a loop that truly settles 2.5 dB high passes.
      - risks regulation and agreement
-     - Each run starts from the maximum-gain clamp, so the attack sets the final level. The measurement refuses a run whose level never stood 3 dB above its final value, or which still moves by more than 0.005 dB/us over its last 6 us.
+     - Each run starts at least 9 dB above the setpoint, so the attack sets the final level. The measurement refuses a run whose level never stood 3 dB above its final value, or which still moves by more than 0.005 dB/us over its last 6 us.
      - ``regulation`` (error_db, its settling check and their tests)
    * - 12
      - A plain vst clamp that carries I_rel at the maximum-gain end still carries most of it 10 dB lower, slowing a fall from 5 to 0.5 mV past 600 us.
@@ -140,7 +140,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 26
      - The regulation preset came from tt, and at slow_hot the level never stood above its final value, so the figure was the preset's.
      - blocks honest regulation figures
-     - No preset. Each run starts from the maximum-gain clamp, is refused unless the level first stood 3 dB above its final value, and must move less than 0.005 dB/us over its last 6 us.
+     - No preset table. Each run bisects vst on the receiver's small-signal gain at its own corner for a one 9 dB above the setpoint, holds vst there until 0.1 us, is refused unless the level first stood 3 dB above its final value, and must move less than 0.005 dB/us over its last 6 us. Where no vst gives 9 dB the run starts from the maximum-gain clamp.
      - ``regulation`` and its tests (a slow creep from below, a level that never stood above, a short record)
    * - 27
      - The PTAT generator started with its start-up device disabled, and the startup figure read a stuck CGA loop as settled.

@@ -20,7 +20,7 @@ def write_output(folder, name, amplitude_of_t, stop, extra=None):
     np.savetxt(folder / name, table, header=header, comments=" ")
 
 
-def acquisition(final_db, stop=26e-6, start_db=8.0, rate_db_per_us=4.0):
+def acquisition(final_db, start_db=8.0, rate_db_per_us=4.0):
     """Level falling from start_db at the attack rate and then standing at final_db."""
     def amplitude(t):
         level = np.maximum(start_db - rate_db_per_us * t / 1e-6, final_db)
@@ -29,35 +29,35 @@ def acquisition(final_db, stop=26e-6, start_db=8.0, rate_db_per_us=4.0):
 
 
 def test_regulation_reads_level_both_signs(tmp_path):
-    write_output(tmp_path, "regulation.dat", acquisition(1.2), 36e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(1.2), post.STOP["regulation"])
     figures = post.regulation(tmp_path)
     assert figures["error_db"] == pytest.approx(1.2, abs=0.02)
     assert figures["level_db"] == pytest.approx(1.2, abs=0.02)
-    write_output(tmp_path, "regulation.dat", acquisition(-1.2), 36e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(-1.2), post.STOP["regulation"])
     assert post.regulation(tmp_path)["level_db"] == pytest.approx(-1.2, abs=0.02)
 
 
 def test_regulation_refuses_a_moving_level(tmp_path):
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), 36e-6)
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), post.STOP["regulation"])
     with pytest.raises(MeasureError):
         post.regulation(tmp_path)
 
 
 def test_regulation_refuses_a_slow_creep_from_below(tmp_path):
     # the first cut's slow_hot case: -1.75 dB climbing at 0.009 dB/us
-    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), 36e-6)
+    write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), post.STOP["regulation"])
     with pytest.raises(MeasureError, match="still moving"):
         post.regulation(tmp_path)
 
 
 def test_regulation_refuses_a_level_that_never_stood_above(tmp_path):
-    write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), 36e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), post.STOP["regulation"])
     with pytest.raises(MeasureError, match="above its final value"):
         post.regulation(tmp_path)
 
 
 def test_regulation_refuses_a_short_record(tmp_path):
-    write_output(tmp_path, "regulation.dat", acquisition(0.5), 34e-6)
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), post.STOP["regulation"] - 2e-6)
     with pytest.raises(MeasureError, match="record ends"):
         post.regulation(tmp_path)
 
@@ -68,17 +68,17 @@ def test_missing_waveform_fails(tmp_path):
 
 
 def test_release_rate_from_ramp(tmp_path):
-    level = lambda t: np.where(t < 26e-6, 0.150, 0.015 * 10 ** (0.043 * (t - 26e-6) / 1e-6 / 20))
-    write_output(tmp_path, "release.dat", level, 50e-6)
+    level = lambda t: np.where(t < post.RELEASE_STEP, 0.150, 0.015 * 10 ** (0.043 * (t - post.RELEASE_STEP) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, post.STOP["release"])
     assert post.release(tmp_path)["rate_db_per_us"] == pytest.approx(0.043, rel=0.05)
-    level = lambda t: np.where(t < 26e-6, 0.150, 0.015 * 10 ** (0.060 * (t - 26e-6) / 1e-6 / 20))
-    write_output(tmp_path, "release.dat", level, 50e-6)
+    level = lambda t: np.where(t < post.RELEASE_STEP, 0.150, 0.015 * 10 ** (0.060 * (t - post.RELEASE_STEP) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, post.STOP["release"])
     assert post.release(tmp_path)["rate_db_per_us"] == pytest.approx(0.060, rel=0.05)
 
 
 def test_release_refuses_a_step_before_acquisition(tmp_path):
-    level = lambda t: np.where(t < 26e-6, 0.150 * 10 ** (3 / 20), 0.015 * 10 ** (0.043 * (t - 26e-6) / 1e-6 / 20))
-    write_output(tmp_path, "release.dat", level, 50e-6)
+    level = lambda t: np.where(t < post.RELEASE_STEP, 0.150 * 10 ** (3 / 20), 0.015 * 10 ** (0.043 * (t - post.RELEASE_STEP) / 1e-6 / 20))
+    write_output(tmp_path, "release.dat", level, post.STOP["release"])
     with pytest.raises(MeasureError, match="before the step"):
         post.release(tmp_path)
 
@@ -100,8 +100,8 @@ def test_bits_count_a_stuck_output(tmp_path, monkeypatch):
 
 
 def test_rise_keeps_the_figures_it_can_measure(tmp_path, capsys, monkeypatch):
-    level = lambda t: np.where(t < 22e-6, 0.150, 0.150 * 10 ** (np.maximum(20 - 4 * (t - 22e-6) / 1e-6, 3) / 20))
-    write_output(tmp_path, "rise.dat", level, 40e-6)
+    level = lambda t: np.where(t < post.RISE_STEP, 0.150, 0.150 * 10 ** (np.maximum(20 - 4 * (t - post.RISE_STEP) / 1e-6, 3) / 20))
+    write_output(tmp_path, "rise.dat", level, post.STOP["rise"])
     figures = post.rise(tmp_path)
     assert isinstance(figures["settle_us"], MeasureError)
     assert figures["attack_db_per_us"] == pytest.approx(4.0, rel=0.05)
@@ -142,8 +142,8 @@ def test_worst_takes_either_order_and_passes_errors_on():
 
 
 def test_rise_refuses_a_step_before_acquisition(tmp_path):
-    level = lambda t: 0.150 * 10 ** (np.where(t < 22e-6, -4.0, np.maximum(16 - 4 * (t - 22e-6) / 1e-6, 0)) / 20)
-    write_output(tmp_path, "rise.dat", level, 40e-6)
+    level = lambda t: 0.150 * 10 ** (np.where(t < post.RISE_STEP, -4.0, np.maximum(16 - 4 * (t - post.RISE_STEP) / 1e-6, 0)) / 20)
+    write_output(tmp_path, "rise.dat", level, post.STOP["rise"])
     with pytest.raises(MeasureError, match="before the step"):
         post.rise(tmp_path)
 
