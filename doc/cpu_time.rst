@@ -86,6 +86,8 @@ What was done to cut it:
 - Parallel unit devices on identical nets are merged into one instance with m = count before simulation (``xschem/merge_parallel.py``). The kit scales its mismatch by 1/sqrt(m W L), so the statistics stay those of the units. This took the peak detector from 170 to 71 model instances and LimGm from 164 to 111, and halved the peakdet testbench's time.
 - The LimGm testbench was split, so that its carrier run no longer carries the VGA, the CGA and two more LimGm copies. The two parts take 123 s against 266 s before, and the release fault runs only the static part.
 - Rise and release runs stop when their figures are measured (40 and 50 us instead of 50 and 60 us), and the mismatch ramp is 24 us instead of 40 us at the same slope.
+- Regulation, rise and release no longer acquire from the maximum-gain clamp, which took up to 25 us at 50 mV and slow_cold. Each run first bisects vst in seven small-signal .ac points on the receiver's own gain law at its corner (about 15 s) for a one 9 dB above the setpoint, holds vst there through a switch until 0.1 us, and lets the attack set the level. The runs are now 26, 32 and 38 us long instead of 36, 40 and 50 us. At 0.2 mV and slow_hot no vst reaches 9 dB, so that run still starts from the clamp.
+- Reltol 1e-3 with gear was tried again on the shorter runs, in copies of `signoff sim` run folders of commit 3c862a4 at slow_cold and fast_cold. It cut a release run from about 375 to 245 s and a bits run from about 950 to 485 s. The release rate moved by at most 1.0% (0.03692 to 0.03656 dB/us at slow_cold, 50 mV), but the zero drift moved by 1.9% at slow_cold and 0.5 mV (0.3862 to 0.3788 dB) and by 2.8% at slow_cold and 50 mV (0.5917 to 0.5751 dB), over the 2% allowed, so it was not adopted.
 - Looser integration was tried on the bits testbench at slow_cold and fast_cold against reltol 1e-4 with gear: reltol 1e-3, and trtol 50 with a 4 ns step, cut the time by 45 to 80%, but the 50 mV runs stopped with a time step too small at the end of the power-up hold, and with trtol 50 the zero drift at 0.5 mV moved by 5.5% (slow_cold) and 2.6% (fast_cold), over the 2% allowed. Neither was adopted.
 
 Where the time goes
