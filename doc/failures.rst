@@ -31,10 +31,10 @@ Compression of a one at 50 mV
    Both stages' pairs work in weak inversion at every gain, so a one at 50 mV peak differential is compressed by the tanh law of each pair, while the zero at 12.5 mV is hardly touched. The bits testbench at slow_cold and 50 mV (commit 796bab8, schematic with the extracted peak detector and storage unit) reads a one-to-zero ratio of 9.55 dB. A copy of that run with the stage nodes saved shows that at 37 us the output stands only 0.6 dB above the setpoint, so the one is acquired and the CGA passes the one and the zero with the same gain to within 0.01 dB. Stage 1 takes the 48.4 mV one to 45.4 mV and the 12.1 mV zero to 13.3 mV, which is 1.40 dB of compression, and stage 2 adds 1.09 dB. The loss is therefore in the pairs and not in CGA clipping. The onezero testbench, which opens the loop and sets vst for 150 mV out, reads 10.79 dB at tt (stage 1 -0.73 dB, stage 2 -0.48 dB), 9.70 dB at slow_cold (-1.39 and -0.90 dB), 11.10 dB at slow_hot (-0.57 and -0.37 dB) and 10.26 dB at fast_cold (-1.03 and -0.69 dB) at commit e8b236f. A gain plan that takes the first stage down first would only relieve stage 2, which at slow_cold would still leave about 10.6 dB, so the first stage itself must be linear at low gain. This is not fixed yet. Any repair must keep the gain law within about 2% of k in the used range, because the attack at slow_hot is 3.58 dB/us against at least 3.5 and the spread of k is 1.49 against at most 1.5.
 
 Doublet input with current splitting by min and max
-   A multi-tanh doublet (two pairs of 4:1 widths on their own tails, flat to third order, with 0.64 of a matched pair's transconductance for the same current) was added beside M1 and M2 on the cascode sources. The law current was split by two current nodes into max(0, 8 ictla - 4 ictlb) for the matched pair and min(8 ictla, 4 ictlb) for the doublet, whose tails carried 1/0.64 of its share, so the doublet takes the low gains and the matched pair the top. The onezero testbench read 11.98 dB at tt and 11.81 dB at slow_cold with under 0.1 dB of compression in either stage, and the bits testbench at slow_cold and 50 mV read 11.71 dB with the word decoded. The mirrors that formed the doublet's share ran 18% (slow_cold) to 45% (slow_hot) above M9 at the few tens of nA there, because their drain voltages differ from M9's, so the gain law rose by up to 7 dB at its bottom. The limgm testbench at slow_hot read k = 244 dB/V, a spread of 1.91 and 3.13 dB/us of attack, and the vga_stage testbench at slow_hot read 29.7 MHz of bandwidth at maximum gain (37.0 now), most likely from the doublet's input capacitance, since its share is still 0.6 uA at x = 0.97. These were netlist edits run in copies of the signoff run folders and were not kept.
+   A multi-tanh doublet (two pairs of 4:1 widths on their own tails, flat to third order, with 0.64 of a matched pair's transconductance for the same current) was added beside M1 and M2 on the cascode sources. The law current was split by two current nodes into max(0, 8 ictla - 4 ictlb) for the matched pair and min(8 ictla, 4 ictlb) for the doublet, whose tails carried 1/0.64 of its share, so the doublet takes the low gains and the matched pair the top. The onezero testbench read 11.98 dB at tt and 11.81 dB at slow_cold with under 0.1 dB of compression in either stage, and the bits testbench at slow_cold and 50 mV read 11.71 dB with the word decoded. The mirrors that formed the doublet's share ran 18% (slow_cold) to 45% (slow_hot) above M9 at the few tens of nA there, because their drain voltages differ from M9's, so the gain law rose by up to 7 dB at its bottom. The limgm testbench at slow_hot read k = 244 dB/V, a spread of 1.91 and 3.13 dB/us of attack, and the vga_stage testbench at slow_hot read 29.7 MHz of bandwidth at maximum gain (37.0 now), most likely from the doublet's input capacitance, since its share is still 0.6 uA at x = 0.97. The same testbench read 32.5 MHz and 6.30 nV/rtHz at slow_cold, and a compression at minimum gain of 0.14 dB at slow_cold and 0.005 dB at slow_hot against 1.66 and 0.70 dB now. The vga testbench at slow_cold read a range of 60.4 dB (63.8 now). These were netlist edits run in copies of the signoff run folders and were not kept.
 
 Doublet with a steering pair on the tail
-   To make the split exact, M9 fed a steering pair whose one side fed the matched pair and whose other side fed a 25/16 PMOS mirror into the doublet's tails, so the two shares always sum to M9's current. With the steering gates on stacked diodes carrying copies of ictla and ictlb, the onezero testbench read 11.56 dB at slow_cold. The steering pair held M9's drain at 0.12 to 0.23 V, so M9 ran 15 to 18% below its current in the present cell at slow_hot, and the limgm testbench at slow_hot read k = 267 dB/V and 3.42 dB/us of attack. With the doublet's steering gate at vb, which keeps M9's drain where it is now, and the matched pair's gate on a current comparator of ictla against ictlb, both steering devices were off at the handover and the gain dropped by 18 dB at one point of the sweep. Two comparators at ictla/ictlb of 1 and 2, so that the devices overlap, made the law monotonic, but it stepped by 3.5 dB at the handover and stood 1 to 3 dB low below it (spread 2.42 at slow_hot). Doublet devices twice as wide with the handover at 2 and 4 gave a spread of 2.25 and 3.17 dB/us. Moving the handover to 0.5 and 1 and supplying the doublet's extra current with PMOS sources on the outputs gave 11.89 dB at tt and 11.60 dB at slow_cold on the onezero testbench, but a spread of 2.40 and 3.44 dB/us of attack at slow_hot, and at tt 8.04 nV/rtHz and 29.3 MHz at maximum gain against 7.99 and 40.1 now. The bandwidth was most likely lost to the PMOS drains on the output nodes. Below the handover the doublet's tail mirrors ran 9% low, with 0.24 V across them against a saturation voltage of 0.18 V, and the doublet gave 0.61 rather than 0.64 of the matched pair's transconductance per current. Wider tails and doublet devices raised the bottom of the law by 2 to 3 dB instead (spread 3.43). None of these was kept. A doublet whose tails are replicas of M9 at M9's own drain level, kept in weak inversion, with its handover above the used gains and nothing added on the output nodes, is the next step.
+   To make the split exact, M9 fed a steering pair whose one side fed the matched pair and whose other side fed a 25/16 PMOS mirror into the doublet's tails, so the two shares always sum to M9's current. With the steering gates on stacked diodes carrying copies of ictla and ictlb, the onezero testbench read 11.56 dB at slow_cold. The steering pair held M9's drain at 0.12 to 0.23 V, so M9 ran 15 to 18% below its current in the present cell at slow_hot, and the limgm testbench at slow_hot read k = 267 dB/V and 3.42 dB/us of attack. With the doublet's steering gate at vb, which keeps M9's drain where it is now, and the matched pair's gate on a current comparator of ictla against ictlb, both steering devices were off at the handover and the gain dropped by 18 dB at one point of the sweep. Two comparators at ictla/ictlb of 1 and 2, so that the devices overlap, made the law monotonic, but it stepped by 3.5 dB at the handover and stood 1 to 3 dB low below it (spread 2.42 at slow_hot). Doublet devices twice as wide with the handover at 2 and 4 gave a spread of 2.25 and 3.17 dB/us. Moving the handover to 0.5 and 1 and supplying the doublet's extra current with PMOS sources on the outputs gave 11.89 dB at tt and 11.60 dB at slow_cold on the onezero testbench, but a spread of 2.40 and 3.44 dB/us of attack at slow_hot, and at tt 8.04 nV/rtHz and 29.3 MHz at maximum gain against 7.99 and 40.1 now. At slow_hot it read 27.6 MHz and 9.62 nV/rtHz (37.0 and 9.48 now), at slow_cold 30.1 MHz and 6.28 nV/rtHz, and the vga range at slow_cold was 64.0 dB. The bandwidth was most likely lost to the PMOS drains on the output nodes. Below the handover the doublet's tail mirrors ran 9% low, with 0.24 V across them against a saturation voltage of 0.18 V, and the doublet gave 0.61 rather than 0.64 of the matched pair's transconductance per current. Wider tails and doublet devices raised the bottom of the law by 2 to 3 dB instead (spread 3.43). None of these was kept. A doublet whose tails are replicas of M9 at M9's own drain level, kept in weak inversion, with its handover above the used gains and nothing added on the output nodes, is the next step.
 
 CGA
 ---
