@@ -28,7 +28,7 @@ First stage noise at slow_hot
    The first stage reads 9.5 nV/rtHz at slow_hot against 8, and 8.0 at tt. At 105 C the pair's own thermal noise at 39 uA a side is about 5.4 nV/rtHz, and the PMOS sources, the trim and the coupling resistors add the rest. Longer PMOS sources gave 9.46, the wider stack 9.06 with a cascode gate that failed at fast_cold, and the final sizing 9.48. More pair current is the remaining lever, but both stages share this cell and the second stage's budget is 100 uA, so a first stage of its own would be needed.
 
 Compression of a one at 50 mV
-   Both stages' pairs work in weak inversion at every gain, so a one at 50 mV peak differential is compressed by the tanh law of each pair, while the zero at 12.5 mV is hardly touched. The bits testbench at slow_cold and 50 mV (commit 796bab8, schematic with the extracted peak detector and storage unit) reads a one-to-zero ratio of 9.55 dB. A copy of that run with the stage nodes saved shows that at 37 us the output stands only 0.6 dB above the setpoint, so the one is acquired and the CGA passes the one and the zero with the same gain to within 0.01 dB. Stage 1 takes the 48.4 mV one to 45.4 mV and the 12.1 mV zero to 13.3 mV, which is 1.40 dB of compression, and stage 2 adds 1.09 dB. The loss is therefore in the pairs and not in CGA clipping. The onezero testbench, which opens the loop and sets vst for 150 mV out, reads 10.79 dB at tt (stage 1 -0.73 dB, stage 2 -0.48 dB), 9.70 dB at slow_cold (-1.39 and -0.90 dB), 11.10 dB at slow_hot (-0.57 and -0.37 dB) and 10.26 dB at fast_cold (-1.03 and -0.69 dB) at commit e8b236f. A gain plan that takes the first stage down first would only relieve stage 2, which at slow_cold would still leave about 10.6 dB, so the first stage itself must be linear at low gain. This is not fixed yet. Any repair must keep the gain law within about 2% of k in the used range, because the attack at slow_hot is 3.58 dB/us against at least 3.5 and the spread of k is 1.49 against at most 1.5.
+   Both stages' pairs work in weak inversion at every gain, so a one at 50 mV peak differential is compressed by the tanh law of each pair, while the zero at 12.5 mV is hardly touched. The bits testbench at slow_cold and 50 mV (commit 796bab8, schematic with the extracted peak detector and storage unit) reads a one-to-zero ratio of 9.55 dB. A copy of that run with the stage nodes saved shows that at 37 us the output stands only 0.6 dB above the setpoint, so the one is acquired and the CGA passes the one and the zero with the same gain to within 0.01 dB. Stage 1 takes the 48.4 mV one to 45.4 mV and the 12.1 mV zero to 13.3 mV, which is 1.40 dB of compression, and stage 2 adds 1.09 dB. The loss is therefore in the pairs and not in CGA clipping. The onezero testbench, which opens the loop and sets vst for 150 mV out, reads 10.79 dB at tt (stage 1 -0.73 dB, stage 2 -0.48 dB), 9.70 dB at slow_cold (-1.39 and -0.90 dB), 11.10 dB at slow_hot (-0.57 and -0.37 dB) and 10.26 dB at fast_cold (-1.03 and -0.69 dB) at commit e8b236f (tt and slow_cold through signoff sim, slow_hot and fast_cold hand-run from the same deck with the same corner sections). A gain plan that takes the first stage down first would only relieve stage 2, which at slow_cold would still leave about 10.6 dB, so the first stage itself must be linear at low gain. This is not fixed yet. Any repair must keep the gain law within about 2% of k in the used range, because the attack at slow_hot is 3.58 dB/us against at least 3.5 and the spread of k is 1.49 against at most 1.5.
 
 Doublet input with current splitting by min and max
    A multi-tanh doublet (two pairs of 4:1 widths on their own tails, flat to third order, with 0.64 of a matched pair's transconductance for the same current) was added beside M1 and M2 on the cascode sources. The law current was split by two current nodes into max(0, 8 ictla - 4 ictlb) for the matched pair and min(8 ictla, 4 ictlb) for the doublet, whose tails carried 1/0.64 of its share, so the doublet takes the low gains and the matched pair the top. The onezero testbench read 11.98 dB at tt and 11.81 dB at slow_cold with under 0.1 dB of compression in either stage, and the bits testbench at slow_cold and 50 mV read 11.71 dB with the word decoded. The mirrors that formed the doublet's share ran 18% (slow_cold) to 45% (slow_hot) above M9 at the few tens of nA there, because their drain voltages differ from M9's, so the gain law rose by up to 7 dB at its bottom. The limgm testbench at slow_hot read k = 244 dB/V, a spread of 1.91 and 3.13 dB/us of attack, and the vga_stage testbench at slow_hot read 29.7 MHz of bandwidth at maximum gain (37.0 now), most likely from the doublet's input capacitance, since its share is still 0.6 uA at x = 0.97. The same testbench read 32.5 MHz and 6.30 nV/rtHz at slow_cold, and a compression at minimum gain of 0.14 dB at slow_cold and 0.005 dB at slow_hot against 1.66 and 0.70 dB now. The vga testbench at slow_cold read a range of 60.4 dB (63.8 now). These were netlist edits run in copies of the signoff run folders and were not kept.
