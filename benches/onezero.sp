@@ -61,6 +61,7 @@ let g1_zero = 0
 let g2_zero = 0
 let gc_zero = 0
 let out_zero = 0
+let failed = 0
 
 * vst for a small-signal gain of 3 from the source to the output
 while const.step < 12
@@ -100,7 +101,13 @@ while const.pass < 2
   alter vstate dc = const.vnow
   tran 1n 5u
   let dout = v(outp) - v(outn)
+  let outpp = -1
   meas tran outpp pp dout from=4u to=5u
+  if outpp <= 0
+    echo "onezero: no output swing in the vst correction"
+    let const.failed = 1
+    let outpp = 0.3
+  end
   let const.vnow = const.vnow + 20 * log10(0.3 / outpp) / const.slope
   let const.pass = const.pass + 1
   destroy all
@@ -118,12 +125,28 @@ foreach level 0.05 0.0125
   let d4 = v(a2p) - v(a2n)
   let d5 = v(v3p) - v(v3n)
   let d6 = v(outp) - v(outn)
+  let s1in = -1
+  let s1out = -1
+  let s2in = -1
+  let s2out = -1
+  let cin = -1
+  let cout = -1
   meas tran s1in pp d1 from=4u to=5u
   meas tran s1out pp d2 from=4u to=5u
   meas tran s2in pp d3 from=4u to=5u
   meas tran s2out pp d4 from=4u to=5u
   meas tran cin pp d5 from=4u to=5u
   meas tran cout pp d6 from=4u to=5u
+  if s1in <= 0 or s1out <= 0 or s2in <= 0 or s2out <= 0 or cin <= 0 or cout <= 0
+    echo "onezero: a swing was not measured at $level V"
+    let const.failed = 1
+    let s1in = 1
+    let s1out = 1
+    let s2in = 1
+    let s2out = 1
+    let cin = 1
+    let cout = 1
+  end
   echo "pp_$level stage1_in $&s1in stage1_out $&s1out stage2_in $&s2in stage2_out $&s2out cga_in $&cin cga_out $&cout"
   if $level > 0.03
     let const.g1_one = s1out / s1in
@@ -139,11 +162,13 @@ foreach level 0.05 0.0125
   destroy all
 end
 setplot const
-let ratio = db(out_one / out_zero)
-let stage1 = db(g1_one / g1_zero)
-let stage2 = db(g2_one / g2_zero)
-let cga = db(gc_one / gc_zero)
-echo "one_zero_db = $&ratio"
-echo "compression_db stage1 $&stage1 stage2 $&stage2 cga $&cga"
+if failed = 0
+  let ratio = db(out_one / out_zero)
+  let stage1 = db(g1_one / g1_zero)
+  let stage2 = db(g2_one / g2_zero)
+  let cga = db(gc_one / gc_zero)
+  echo "one_zero_db = $&ratio"
+  echo "compression_db stage1 $&stage1 stage2 $&stage2 cga $&cga"
+end
 .endc
 .end
