@@ -90,7 +90,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 16
      - The first VGA stage compresses a one at 50 mV, so ones and zeros sit 7.8 to 9.4 dB apart instead of 12 dB.
      - risks bits at fast and slow corners
-     - Not fixed yet. Both stages' pairs work in weak inversion at every gain, so their tanh law compresses 50 mV by 0.7 to 1.7 dB each. The ratio is printed and has its own row.
+     - Not fixed yet. A bits run at slow_cold and 50 mV with the stage nodes saved shows the one acquired (0.6 dB above the setpoint) and compressed by 1.40 dB in the first stage and 1.09 dB in the second, whose pairs work in weak inversion at every gain, while the CGA adds 0.01 dB. The onezero testbench reads the same per stage with the loop open. Two doublet input stages raised the ratio to 11.6 to 12.0 dB but moved the gain law or the stage's bandwidth, and were not kept (doc/failures.rst). The ratio is printed and has its own row.
      - ``one_zero_ratio`` (bits.one_zero_db); open in ``signoff/pending``
    * - 17
      - vcm of 0.55 V left the peak detector's tail and LimGm's input device short of saturation at slow_cold.
