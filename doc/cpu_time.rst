@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit a00efe0 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.7 cores busy on average), so the wall time is close to the CPU time.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit ad48c94 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.7 cores busy on average), so the wall time is close to the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -13,73 +13,73 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - slow_hot (s)
      - fast_cold (s)
    * - regulation
-     - 8
-     - 4149
-     - 4447
-     - 3783
-     - 4533
+     - 8 of 26 us
+     - 3483
+     - 3145
+     - 2677
+     - 3172
    * - bits
      - 3 of 86 us
-     - 2861
-     - 2955
-     - 2698
-     - 3191
+     - 3311
+     - 3549
+     - 3285
+     - 3894
    * - rise
-     - 2 of 40 us
-     - 1098
-     - 1185
-     - 1034
-     - 1180
+     - 2 of 32 us
+     - 1117
+     - 1078
+     - 965
+     - 1135
    * - release
-     - 2 of 50 us
-     - 1085
-     - 1249
-     - 1027
-     - 1167
+     - 2 of 38 us
+     - 822
+     - 912
+     - 794
+     - 1004
    * - startup
      - 1 of 22 us
-     - 101
-     - 113
-     - 92
-     - 108
+     - 154
+     - 165
+     - 130
+     - 161
    * - mismatch
      - 30 samples
      - 
-     - 4141
+     - 3587
      - 
      - 
    * - askdet
      - 1
-     - 184
-     - 189
-     - 174
-     - 184
+     - 238
+     - 251
+     - 222
+     - 254
    * - peakdet
      - 1
-     - 148
-     - 148
-     - 157
-     - 140
+     - 212
+     - 226
+     - 253
+     - 226
    * - limgm, limgm_carrier
      - 1 each
-     - 178
-     - 198
-     - 157
-     - 191
+     - 287
+     - 302
+     - 264
+     - 295
    * - comparator
      - 1
-     - 50
-     - 49
-     - 48
-     - 50
+     - 60
+     - 68
+     - 57
+     - 56
    * - vga, vga_stage, cga, bias, stability
      - 1 each
-     - 95
-     - 89
-     - 82
-     - 94
+     - 114
+     - 105
+     - 100
+     - 110
 
-The receiver's testbenches took about 44,800 s of the run, and the whole `.ci/run`, with the two planted faults and `signoff/core.toml`, took 99.9 minutes and 45,980 CPU seconds (user time), against a budget of 10,000. The receiver testbenches take 11 to 15 CPU seconds per microsecond of transient, and they are about 90% of the run. The figures before the core was extracted (commit b206730, schematic) were about 27,000 CPU seconds: the extracted peak detector and storage unit, the regulation runs at 36 us and the 30 mismatch samples on the extracted detector account for the rise.
+The receiver's testbenches took about 43,300 s of the run, and the whole `.ci/run`, with the two planted faults and `signoff/core.toml`, took 100.7 minutes and 43,330 CPU seconds (user time), against a budget of 10,000. The receiver testbenches are about 90% of the run. The previous whole run (commit a00efe0, 99.9 minutes and 45,980 CPU seconds) ran on a faster host: the block testbenches, which did not change, took 30 to 50% longer here (askdet 184 against 238 s at tt, peakdet 148 against 212 s). Against those block runs, the preset cut the regulation runs by roughly 35 to 40%, rise by 20 to 30% and release by 40 to 50%. The figures before the core was extracted (commit b206730, schematic) were about 27,000 CPU seconds: the extracted peak detector and storage unit and the 30 mismatch samples on the extracted detector account for the rise.
 
 What was done to cut it:
 

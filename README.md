@@ -20,20 +20,20 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit a00efe0 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`.
+The figures below come from one whole `.ci/run` on a clean clone of commit ad48c94 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
 | regulation | regulation, 0.5 to 50 mV | 0.76 dB at slow_cold, 0.5 mV (0.32 to 0.76 dB) | within 2 dB | yes |
-| low_input (stretch) | regulation, 0.2 mV | no figure at slow_hot: the level never stood 3 dB above its final value, so the testbench refuses the run | within 2 dB | not measured |
+| low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0165 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
 | bits | bits, 0.5 and 50 mV | 0 errors | 0 | yes |
 | zero_drift | bits | 0.79 dB at fast_cold, 50 mV | at most 1 dB | yes |
 | power, power_low | bits | 0.72 mW at tt | at most 1.2 mW (0.8 mW) | yes |
-| rise_settle | rise | 8.9 us at slow_hot | at most 30 us | yes |
+| rise_settle | rise | 9.0 us at slow_hot, 0.5 mV | at most 30 us | yes |
 | rise_undershoot | rise | 0.81 dB at fast_cold | at most 1 dB | yes |
-| attack | rise | 2.83 dB/us at slow_cold | at least 1 dB/us | yes |
-| release | release, from 5 and 50 mV | 0.0343 to 0.0601 dB/us | 0.032 to 0.0625 dB/us | yes |
+| attack | rise | 2.82 dB/us at slow_cold | at least 1 dB/us | yes |
+| release | release, from 5 and 50 mV | 0.0341 to 0.0601 dB/us | 0.032 to 0.0625 dB/us | yes |
 | mismatch | mismatch, 30 samples at slow_cold | 1.55 dB, 10 of 30 outside (0.15 to 1.55 dB) | at most 1 dB | no |
 | startup, idle_gain (own) | startup | 4.14 us, 0.69 dB at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
@@ -65,7 +65,7 @@ The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. A whole `.ci/run` took about 46,000 CPU seconds, 100 minutes on 8 cores (clean clone of commit a00efe0), against its budget of 10,000 CPU seconds.
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. A whole `.ci/run` took about 43,300 CPU seconds, 100.7 minutes on 8 cores (clean clone of commit ad48c94), against its budget of 10,000 CPU seconds.
 
 ## Getting started
 
