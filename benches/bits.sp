@@ -1,15 +1,23 @@
-* bits: supply ramp, 20 us preamble of ones, word 0xB0B9 with zeros at A/4
+* bits: supply ramp, 20 us preamble of ones, a 16-bit word with zeros at A/4; 0xB0B9, and at the range ends 0x0A6B from a second ramp
 .include benches/fixture.spice
 .param amp_mv = 5
 .param one = {amp_mv * 1e-3}
 .param zero = {amp_mv * 0.25e-3}
+.csparam amplitude = {amp_mv}
 
 vsup vdd 0 pwl(0 0 1u {vdd})
 
 * preamble from 1 us, word from 21 us, bits of 4 us, 20 ns edges
-venv env 0 pwl(0 0 1u 0 1.02u {one} 25u {one} 25.02u {zero} 29u {zero} 29.02u {one}
+venvb0b9 envb0b9 0 pwl(0 0 1u 0 1.02u {one} 25u {one} 25.02u {zero} 29u {zero} 29.02u {one}
 + 37u {one} 37.02u {zero} 53u {zero} 53.02u {one} 57u {one} 57.02u {zero} 61u {zero}
 + 61.02u {one} 73u {one} 73.02u {zero} 81u {zero} 81.02u {one} 90u {one})
+venv0a6b env0a6b 0 pwl(0 0 1u 0 1.02u {one} 21u {one} 21.02u {zero} 37u {zero} 37.02u {one}
++ 41u {one} 41.02u {zero} 45u {zero} 45.02u {one} 49u {one} 49.02u {zero} 57u {zero} 57.02u {one}
++ 65u {one} 65.02u {zero} 69u {zero} 69.02u {one} 73u {one} 73.02u {zero} 77u {zero} 77.02u {one} 90u {one})
+
+* word select, 0 for 0xB0B9 and 1 for 0x0A6B
+vword word 0 dc 0
+benv env 0 v = v(envb0b9) * (1 - v(word)) + v(env0a6b) * v(word)
 
 .control
 set num_threads=1
@@ -19,5 +27,13 @@ option numdgt=7
 save v(outp) v(outn) v(data) i(vsup)
 tran 2n 86u 0 2n
 wrdata bits.dat v(outp) v(outn) v(data) i(vsup)
+
+* At the ends of the input range the same ramp and preamble are followed by the word that begins
+* with its four zeros. The acquisition is longest there, and mid-range runs would only add CPU time.
+if amplitude <= 0.5 or amplitude >= 50
+  alter vword dc = 1
+  tran 2n 86u 0 2n
+  wrdata bits_zeros_first.dat v(outp) v(outn) v(data)
+end
 .endc
 .end

@@ -10,6 +10,9 @@ import measure
 from measure import MeasureError
 
 WORD = 0xB0B9
+# A second run from power-up sends a word that begins with its four zeros
+WORD_ZEROS_FIRST = 0x0A6B
+RANGE_ENDS_MV = (0.5, 50)
 PREAMBLE_END = 21e-6
 PREAMBLE_PERIODS = 10
 BIT_TIME = 4e-6
@@ -85,28 +88,48 @@ def regulation(folder):
     return {"error_db": measure.regulation_error_db(settled), "level_db": settled_db}
 
 
+def word_decisions(data, word):
+    expected = measure.word_bits(word)
+    decisions = measure.bit_decisions(
+        data["time"], data["v(data)"], PREAMBLE_END, BIT_TIME, len(expected), LATENCY, 0.5 * supply()
+    )
+    return decisions, measure.bit_errors(decisions, expected)
+
+
+def amplitude_mv():
+    try:
+        return float(os.environ["SIGNOFF_AMP_MV"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_AMP_MV is missing or garbled") from error
+
+
 def bits(folder):
     data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)", "i(vsup)"], end=STOP["bits"])
-    threshold = 0.5 * supply()
-    expected = measure.word_bits(WORD)
-    decisions = measure.bit_decisions(
-        data["time"], data["v(data)"], PREAMBLE_END, BIT_TIME, len(expected), LATENCY, threshold
-    )
+    decisions, errors = word_decisions(data, WORD)
+
+    # The deck sends the second word at the ends of the input range only
+    amplitude = amplitude_mv()
+    decisions_zeros_first, errors_zeros_first = [], 0
+    if amplitude <= RANGE_ENDS_MV[0] or amplitude >= RANGE_ENDS_MV[1]:
+        zeros_first = measure.read_wrdata(folder / "bits_zeros_first.dat", ["v(data)"], end=STOP["bits"])
+        decisions_zeros_first, errors_zeros_first = word_decisions(zeros_first, WORD_ZEROS_FIRST)
     stamps, amplitude, _ = output_levels(data)
     drift = attempt(lambda: measure.drift_db(stamps, amplitude, *ZEROS))
     one_zero = attempt(lambda: one_zero_db(stamps, amplitude))
     preamble = attempt(lambda: float(measure.level_db(
         measure.whole_periods_before(stamps, amplitude, PREAMBLE_END, PREAMBLE_PERIODS))))
-    word = (data["time"] >= PREAMBLE_END) & (data["time"] <= PREAMBLE_END + len(expected) * BIT_TIME)
+    word = (data["time"] >= PREAMBLE_END) & (data["time"] <= PREAMBLE_END + len(decisions) * BIT_TIME)
     supply_current = -np.trapezoid(data["i(vsup)"][word], data["time"][word])
     supply_current /= data["time"][word][-1] - data["time"][word][0]
     return {
-        "errors": measure.bit_errors(decisions, expected),
+        "errors": errors + errors_zeros_first,
+        "errors_zeros_first": errors_zeros_first,
         "power_mw": (supply_current + IBIAS) * supply() * 1e3,
         "drift_db": drift,
         "one_zero_db": one_zero,
         "preamble_db": preamble,
         "decisions": "".join(str(bit) for bit in decisions),
+        "decisions_zeros_first": "".join(str(bit) for bit in decisions_zeros_first) or "not sent",
     }
 
 

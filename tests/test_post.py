@@ -83,20 +83,116 @@ def test_release_refuses_a_step_before_acquisition(tmp_path):
         post.release(tmp_path)
 
 
+def word_data(word, latency=0.4e-6, high=1.2, wrong=()):
+    """data as a receiver that decodes word after the preamble would give it, with the bits in wrong inverted."""
+    def data(t):
+        index = np.floor((t - latency - post.PREAMBLE_END) / post.BIT_TIME).astype(int)
+        bit = np.where(index < 0, 1, (word >> np.clip(15 - index, 0, 15)) & 1)
+        bit = np.where(index > 15, 1, bit)
+        for flipped in wrong:
+            bit = np.where(index == flipped, 1 - bit, bit)
+        return {"v(data)": high * bit + 0 * t}
+    return data
+
+
+def write_bits(folder, amplitude, data=None, zeros_first_data=None, current=-500e-6):
+    data = data or word_data(post.WORD)
+    zeros_first_data = zeros_first_data or word_data(post.WORD_ZEROS_FIRST)
+    write_output(folder, "bits.dat", amplitude, 86e-6, lambda t: {**data(t), "i(vsup)": current + 0 * t})
+    write_output(folder, "bits_zeros_first.dat", lambda t: 0.150 + 0 * t, 86e-6, zeros_first_data)
+
+
 def test_bits_need_the_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    write_output(tmp_path, "bits.dat", lambda t: 0.150 + 0 * t, 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
-    with pytest.raises(MeasureError):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
         post.bits(tmp_path)
 
 
 def test_bits_count_a_stuck_output(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_output(tmp_path, "bits.dat", lambda t: 0.150 + 0 * t, 86e-6, lambda t: {"v(data)": 1.2 + 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    stuck = lambda t: {"v(data)": 1.2 + 0 * t}
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, stuck, stuck)
     figures = post.bits(tmp_path)
-    assert figures["errors"] == 8
+    # 0xB0B9 holds eight zeros and 0x0A6B nine
+    assert figures["errors"] == 17
+    assert figures["errors_zeros_first"] == 9
     assert figures["drift_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(0.612, rel=1e-3)
+
+
+def test_bits_both_words_recovered(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
+    figures = post.bits(tmp_path)
+    assert figures["errors"] == 0
+    assert figures["decisions"] == "1011000010111001"
+    assert figures["decisions_zeros_first"] == "0000101001101011"
+
+
+def test_bits_leading_zeros_read_as_ones_are_counted(tmp_path, monkeypatch):
+    # the slow corners' fault: the four leading zeros of 0x0A6B come out as ones, the rest is right
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, zeros_first_data=word_data(post.WORD_ZEROS_FIRST, high=1.08, wrong=(0, 1, 2, 3)))
+    figures = post.bits(tmp_path)
+    assert figures["errors"] == 4
+    assert figures["errors_zeros_first"] == 4
+    assert figures["decisions_zeros_first"] == "1111101001101011"
+
+
+def test_bits_words_in_the_wrong_runs_are_errors(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, word_data(post.WORD_ZEROS_FIRST), word_data(post.WORD))
+    figures = post.bits(tmp_path)
+    swapped = bin(post.WORD ^ post.WORD_ZEROS_FIRST).count("1")
+    assert figures["errors"] == 2 * swapped
+    assert figures["errors_zeros_first"] == swapped
+
+
+def test_bits_need_the_amplitude(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_AMP_MV", raising=False)
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
+    with pytest.raises(MeasureError, match="SIGNOFF_AMP_MV"):
+        post.bits(tmp_path)
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "fifty")
+    with pytest.raises(MeasureError, match="SIGNOFF_AMP_MV"):
+        post.bits(tmp_path)
+
+
+def test_bits_mid_range_judges_the_first_word_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, word_data(post.WORD, wrong=(4,)))
+    (tmp_path / "bits_zeros_first.dat").unlink()
+    figures = post.bits(tmp_path)
+    assert figures["errors"] == 1
+    assert figures["errors_zeros_first"] == 0
+    assert figures["decisions_zeros_first"] == "not sent"
+
+
+@pytest.mark.parametrize("amplitude", ["0.5", "50"])
+def test_bits_range_ends_need_the_second_word(tmp_path, monkeypatch, amplitude):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
+    (tmp_path / "bits_zeros_first.dat").unlink()
+    with pytest.raises(MeasureError, match="bits_zeros_first"):
+        post.bits(tmp_path)
+
+
+def test_bits_second_word_cut_short_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
+    write_output(tmp_path, "bits_zeros_first.dat", lambda t: 0.150 + 0 * t, 60e-6, word_data(post.WORD_ZEROS_FIRST))
+    with pytest.raises(MeasureError):
+        post.bits(tmp_path)
 
 
 def test_rise_keeps_the_figures_it_can_measure(tmp_path, capsys, monkeypatch):
@@ -151,10 +247,11 @@ def test_rise_refuses_a_step_before_acquisition(tmp_path):
 @pytest.mark.parametrize("offset_db", [1.5, -1.5])
 def test_bits_preamble_level_keeps_its_sign(tmp_path, monkeypatch, offset_db):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
     # Attack ends early, then the last microsecond of the preamble stands at offset_db
     level = lambda t: np.where(t < 20e-6, 0.0, np.where(t < 21e-6, offset_db, 0.0))
     amplitude = lambda t: 0.150 * 10 ** (level(t) / 20)
-    write_output(tmp_path, "bits.dat", amplitude, 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    write_bits(tmp_path, amplitude)
     assert post.bits(tmp_path)["preamble_db"] == pytest.approx(offset_db, abs=0.05)
 
 
@@ -171,21 +268,24 @@ def zero_run(drift_db_per_us=0.0, one_zero_db=12.0, early_drop_db=0.0):
 @pytest.mark.parametrize("rate", [0.0625, -0.0625])
 def test_bits_drift_over_the_whole_run_of_zeros(tmp_path, monkeypatch, rate):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_output(tmp_path, "bits.dat", zero_run(rate), 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    write_bits(tmp_path, zero_run(rate))
     figures = post.bits(tmp_path)
     assert figures["drift_db"] == pytest.approx(0.975, abs=0.03)
 
 
 def test_bits_drift_sees_a_drop_early_in_the_zeros(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_output(tmp_path, "bits.dat", zero_run(early_drop_db=0.8), 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    write_bits(tmp_path, zero_run(early_drop_db=0.8))
     assert post.bits(tmp_path)["drift_db"] == pytest.approx(0.8, abs=0.03)
 
 
 @pytest.mark.parametrize("ratio", [12.0, 8.0])
 def test_bits_one_to_zero_ratio(tmp_path, monkeypatch, ratio):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_output(tmp_path, "bits.dat", zero_run(one_zero_db=ratio), 86e-6, lambda t: {"v(data)": 0 * t, "i(vsup)": -500e-6 + 0 * t})
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    write_bits(tmp_path, zero_run(one_zero_db=ratio))
     assert post.bits(tmp_path)["one_zero_db"] == pytest.approx(ratio, abs=0.05)
 
 
