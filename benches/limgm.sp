@@ -84,7 +84,7 @@ vst4 st4 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save i(vst1) i(vdd1) v(vref1) i(vst2) v(vref2) v(xlim2.vbot) v(outp) v(outn) i(vst4)
+save i(vst1) i(vdd1) v(vref1) v(xlim1.rt1) i(vst2) v(vref2) v(xlim2.vbot) v(outp) v(outn) i(vst4)
 save @n.xprobe_mea.nsg13_lv_nmos[vds] @n.xprobe_mea.nsg13_lv_nmos[vdss]
 save @n.xprobe_meb.nsg13_lv_nmos[vds] @n.xprobe_meb.nsg13_lv_nmos[vdss]
 save @n.xprobe_mt0.nsg13_lv_nmos[vds] @n.xprobe_mt0.nsg13_lv_nmos[vdss]
@@ -103,6 +103,8 @@ let vcentre = 0.55
 let vten = -1
 let rel = 0
 let att = 0
+let atttop = 0
+let vrt1 = 0
 let supply = 0
 let margin = 1
 let headroom = 0
@@ -197,6 +199,7 @@ let const.supply = -i(vdd1)
 alter vpk1 dc = 0.95
 op
 let const.att = -i(vst1)
+let const.vrt1 = v(xlim1.rt1)
 setplot const
 if rel > 0 and att > 0
   let rel_na = rel * 1e9
@@ -211,6 +214,20 @@ else
   echo "limgm: clip currents have the wrong sign, release $&rel A, attack $&att A"
   let failed = 1
 end
+
+* attack at the clip two segments above vmid, where the top-region sink adds to I_att
+alter vst1 dc = const.vrt1
+alter vpk1 dc = 0.95
+op
+let const.atttop = -i(vst1)
+setplot const
+if att > 0 and atttop > 0
+  let att_top_ratio = atttop / att
+  echo "att_top_ratio = $&att_top_ratio"
+else
+  echo "limgm: no attack current two segments above vmid"
+end
+alter vst1 dc = const.vcentre
 
 * input pair and tail headroom, worst of vpk at vcm, vset and vcm + 300 mV
 foreach drive 0.65 0.80 0.95

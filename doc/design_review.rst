@@ -1,7 +1,7 @@
 Design review of the receiver plan
 ==================================
 
-The plan was reviewed before circuit work by reviewers who had not written it, working concrete cases through it. A second reading of the plan added cases 10 to 13, and the review of the first cut added cases 14 to 39. Each row gives the failing case, its severity, the fix now in the design, and the bench or run that covers it. Rows marked *corners* are covered only once the slow and fast corners close. Rows marked *model* wait for the receiver model, which is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before circuit work by reviewers who had not written it, working concrete cases through it. A second reading of the plan added cases 10 to 13, the review of the first cut added cases 14 to 39, and a later receiver run case 40. Each row gives the failing case, its severity, the fix now in the design, and the bench or run that covers it. Rows marked *corners* are covered only once the slow and fast corners close. Rows marked *model* wait for the receiver model, which is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 21
      - The CGA's common-mode ramp at power-up reached the detector, so LimGm attacked and the receiver woke 3 dB under the maximum-gain clamp.
      - risks bits at 0.5 mV
-     - A timer in the peak detector holds vpk low and its charge mirror off until the bias has run about 2 us, and the startup testbench judges the idle gain against the gain at the clamp (0.03 to 0.61 dB in the whole run of commit b206730).
+     - A timer in the peak detector holds vpk low and its charge mirror off until its bias has run about 1 us, and the startup testbench judges the idle gain against the gain at the clamp.
      - ``idle_gain`` (startup.idle_gap_db, the gain at the clamp from the operating point against the gain read after the ramp) at every corner
    * - 22
      - The vref follower had 34 kohm of output resistance, more than Rz.
@@ -200,10 +200,15 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 38
      - A hold-off tied to bias start-up ended before the detector settled, leaving the gain 2.3 dB under the clamp.
      - risks the idle-gain row, bits at 0.5 mV
-     - The peak detector's timer (0.15 pF) ends about 2 us after ib starts to flow, and the idle gain is judged against the clamp at every corner.
+     - The peak detector's timer (0.1 pF) starts once its bias node ns is up, which four diode units bring within the supply ramp, and ends 1.5 to 1.7 us after the ramp at the slow corners. The idle gain is judged against the clamp at every corner.
      - ``idle_gain`` at every corner, ``bits`` at 0.5 mV
    * - 39
      - Four corners of the first cut's testbenches with the agreement runs reach most of the CPU that 30 minutes on 8 cores give.
      - risks landing on a smaller machine
      - A budget of 10,000 CPU seconds for the whole ``.ci/run``, runs cut to what their figures need, and simulator options changed only where release and zero_drift move less than 2%.
      - ``doc/cpu_time.rst`` and the CI time; the run takes about 27,000 CPU seconds, open in ``signoff/pending``
+   * - 40
+     - From power-up a 50 mV preamble ended 7.6 to 9.5 dB high at the slow corners, so leading zeros were lost.
+     - blocks bits
+     - Top-region sink in LimGm, peak detector bias up within the ramp.
+     - ``bits`` with 0x0A6B, ``limgm_top_attack``

@@ -1,6 +1,6 @@
 # Surga
 
-Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 90 times slower when it is too small (release). A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
+Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, so a strong preamble is acquired soon after power-up. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
 
 ```
             ictl1            ictl2
@@ -20,7 +20,7 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit ad48c94 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
+The figures below come from one whole `.ci/run` on a clean clone of commit ad48c94 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp. The bits testbench sends 0xB0B9 and, at 0.5 and 50 mV, also 0x0A6B from a second ramp, a word that begins with its four zeros. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The rows judged on the receiver model (fall_overshoot, fall_settle, yield, agc_s
 
 ## Layout
 
-The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only). LimGm meets every one of its rows from its extracted layout (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners, commit 98317ff), but the receiver still simulates it from its schematic, because its extracted netlist makes every receiver run 43% slower (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
+The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only). LimGm met every one of its rows from its extracted layout at commit 98317ff (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners), before its top-region sink was added; the layout with the sink passes DRC and LVS, but its rows have not been read from it since. The receiver still simulates LimGm from its schematic, because its extracted netlist makes every receiver run 43% slower (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
 
 ![Core layout](doc/plots/core_layout.png)
 
