@@ -39,11 +39,16 @@ def run_folder():
     return pathlib.Path(folder)
 
 
-def supply():
+def run_setting(name):
+    """A number that signoff passes to the run, such as its supply or amplitude."""
     try:
-        return float(os.environ["SIGNOFF_VDD"])
+        return float(os.environ[name])
     except (KeyError, ValueError) as error:
-        raise MeasureError("SIGNOFF_VDD is missing or garbled") from error
+        raise MeasureError(f"{name} is missing or garbled") from error
+
+
+def supply():
+    return run_setting("SIGNOFF_VDD")
 
 
 def attempt(figure):
@@ -96,19 +101,12 @@ def word_decisions(data, word):
     return decisions, measure.bit_errors(decisions, expected)
 
 
-def amplitude_mv():
-    try:
-        return float(os.environ["SIGNOFF_AMP_MV"])
-    except (KeyError, ValueError) as error:
-        raise MeasureError("SIGNOFF_AMP_MV is missing or garbled") from error
-
-
 def bits(folder):
     data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)", "i(vsup)"], end=STOP["bits"])
     decisions, errors = word_decisions(data, WORD)
 
     # The deck sends the second word at the ends of the input range only
-    amplitude = amplitude_mv()
+    amplitude = run_setting("SIGNOFF_AMP_MV")
     decisions_zeros_first, errors_zeros_first = [], 0
     if amplitude <= RANGE_ENDS_MV[0] or amplitude >= RANGE_ENDS_MV[1]:
         zeros_first = measure.read_wrdata(folder / "bits_zeros_first.dat", ["v(data)"], end=STOP["bits"])
