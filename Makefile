@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout typical test signoff pending crossings clean
+.PHONY: all netlists layout extracted typical test signoff pending crossings clean
 
 all: netlists
 
@@ -39,17 +39,27 @@ $(LAYOUTS) &: layout/core.tcl layout/marks.py $(LAYOUT_CELLS:%=build/xschem/%.sp
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; tail -20 build/magic.log; exit 1; }; done
 	$${PYTHON_EXE:-python3} layout/marks.py $(LAYOUTS)
 
-typical: netlists
+# The receiver's testbenches simulate the drawn peak detector from Magic's extraction of its
+# layout with the parallel fingers and units merged into m = count, one model evaluation each
+extracted: build/extracted/peakdet.spice
+
+build/extracted/%.spice: build/layout/%.gds layout/extract.tcl layout/extracted.py build/xschem/%.spice
+	@mkdir -p build/extracted
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/extracted/$*.log 2>&1 \
+	  && test -s build/extracted/$*.magic.spice || { tail -20 build/extracted/$*.log; exit 1; }
+	$(PYTHON) layout/extracted.py build/extracted/$*.magic.spice build/xschem/$*.spice $@
+
+typical: netlists layout extracted
 	signoff sim $(CONFIG) bits --corner tt
 	signoff sim $(CONFIG) regulation --corner tt --at amp_mv=5
 
-test: netlists layout
+test: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 	@$(MAKE) --no-print-directory pending
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
