@@ -53,10 +53,18 @@ typical: netlists layout extracted
 	signoff sim $(CONFIG) bits --corner tt
 	signoff sim $(CONFIG) regulation --corner tt --at amp_mv=5
 
+# The drawn core's configuration runs beside the receiver's, so that its serial steps (DRC, LVS,
+# extraction, four block runs) fill cores the receiver's runs leave free; its log follows the receiver's
+SIGNOFF ?= signoff
+
 test: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	@mkdir -p build
+	$(SIGNOFF) run signoff/core.toml > build/core-signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); receiver=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "signoff run signoff/core.toml:"; cat build/core-signoff.log; \
+	test $$receiver -eq 0 && test $$drawn -eq 0
 	@$(MAKE) --no-print-directory pending
 
 signoff: netlists layout extracted
