@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit ad48c94 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.7 cores busy on average), so the wall time is close to the CPU time.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit 767af08 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.97 cores busy on average over the 5505 s of the receiver's configuration), so the wall time is close to the CPU time. The bias run at slow_cold (16 s) is the one that stopped with a time step too small.
 
 .. list-table::
    :header-rows: 1
@@ -14,75 +14,77 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - fast_cold (s)
    * - regulation
      - 8 of 26 us
-     - 3483
-     - 3145
-     - 2677
-     - 3172
+     - 2449
+     - 2312
+     - 2136
+     - 2611
    * - bits
-     - 3 of 86 us
-     - 3311
-     - 3549
-     - 3285
-     - 3894
+     - 3 of 86 us, with a second 86 us transient at 0.5 and 50 mV
+     - 4549
+     - 4889
+     - 4289
+     - 4779
    * - rise
      - 2 of 32 us
-     - 1117
-     - 1078
-     - 965
-     - 1135
+     - 810
+     - 762
+     - 640
+     - 801
    * - release
      - 2 of 38 us
-     - 822
-     - 912
-     - 794
-     - 1004
+     - 781
+     - 714
+     - 599
+     - 648
    * - startup
      - 1 of 22 us
-     - 154
-     - 165
-     - 130
-     - 161
+     - 136
+     - 148
+     - 131
+     - 127
    * - mismatch
      - 30 samples
      - 
-     - 3587
+     - 5222
      - 
      - 
    * - askdet
      - 1
-     - 238
-     - 251
-     - 222
-     - 254
+     - 309
+     - 297
+     - 314
+     - 313
    * - peakdet
      - 1
-     - 212
-     - 226
-     - 253
-     - 226
+     - 137
+     - 132
+     - 156
+     - 149
    * - limgm, limgm_carrier
      - 1 each
-     - 287
-     - 302
-     - 264
-     - 295
+     - 431
+     - 374
+     - 288
+     - 392
    * - comparator
      - 1
-     - 60
-     - 68
-     - 57
-     - 56
+     - 107
+     - 107
+     - 88
+     - 92
    * - vga, vga_stage, cga, bias, stability
      - 1 each
-     - 114
-     - 105
-     - 100
-     - 110
+     - 175
+     - 180
+     - 157
+     - 176
 
-The receiver's testbenches took about 43,300 s of the run, and the whole `.ci/run`, with the two planted faults and `signoff/core.toml`, took 100.7 minutes and 43,330 CPU seconds (user time), against a budget of 10,000. The receiver testbenches are about 90% of the run. The previous whole run (commit a00efe0, 99.9 minutes and 45,980 CPU seconds) ran on a faster host: the block testbenches, which did not change, took 30 to 50% longer here (askdet 184 against 238 s at tt, peakdet 148 against 212 s). Against those block runs, the preset cut the regulation runs by roughly 35 to 40%, rise by 20 to 30% and release by 40 to 50%. The figures before the core was extracted (commit b206730, schematic) were about 27,000 CPU seconds: the extracted peak detector and storage unit and the 30 mismatch samples on the extracted detector account for the rise.
+The receiver's configuration took 43,900 s of testbench runs, and the `.ci/run` of commit 767af08 reached the end of `signoff/surga.toml` after 98.2 minutes (5894 s with set-up, layout and tests), where it stopped. On the same host a regulation run at tt and 5 mV of the previous design took 627 s with two runs at a time, against about 435 s in the table of commit ad48c94 with eight, so this host is about 1.45 times slower than that one; the table of commit ad48c94 summed to about 43,300 s there, with two fewer 86 us bits transients per corner. `signoff/core.toml` took about 14 minutes more in a clean-clone run of commit 08525aa (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners, 686 s), mostly in steps that use one or a few cores, so `make test` runs it beside the receiver's configuration instead of after it.
 
 What was done to cut it:
 
+- The receiver's testbenches simulate the peak detector from Magic's extraction of its layout with parallel devices merged (``make extracted``: ``layout/extract.tcl`` and ``layout/extracted.py``). Magic writes one MOS instance for each finger and unit, 216 in the peak detector, and 8 shorted dummies; merged they are 71 instances with m = count, their junction areas and perimeters summed, with the same 1096 capacitors (2143.5 fF) as signoff's own extraction, which signoff matches against the schematic. A regulation run at tt and 5 mV (copies of a `signoff sim` run folder of commit 92b4360, both with chgtol 1e-13, run side by side) took 272 s against 386 s, with the same figure to 1e-7 dB and 15,162 against 15,163 time points. The nets that only capacitors touch get 1e15 ohm to ground as in signoff's extraction, and the receiver's testbenches run with rshunt 1e12, without which one operating point of the vst preset's bisection failed at slow_cold and 50 mV.
+- The truncation test's charge floor is reltol x chgtol. With reltol 1e-4 and the default chgtol of 1e-14 C it was 1e-18 C, ten times below SPICE's default; chgtol 1e-13 puts it back at 1e-17 C, while reltol stays 1e-4 for the Newton iterations and for every charge above 1e-13 C. In copies of the same run folder the regulation run at tt and 5 mV wrote 14,078 time points against 21,949 and read 0.5405 against 0.5465 dB. `signoff sim` runs of commit 92b4360 with and without it gave, for bits at slow_cold, zero drift 0.3846 against 0.3851 dB at 0.5 mV and 0.5608 against 0.5751 dB at 50 mV (2.5% of the figure, 1.4% of its 1 dB limit), one_zero 9.564 against 9.557 dB and the preamble level 1.564 dB in both, and for rise at fast_cold from 0.5 mV an undershoot of 0.861 against 0.859 dB. The zero drift at 50 mV moved by more than the 2% that reltol 1e-3 was judged by (below); chgtol was kept because it leaves the Newton tolerance, which sets how closely vpk is compared with vset, where it was. trtol 14, maxord 3, abstol 1e-11, chgtol 1e-12 and a 3 or 4 ns largest step on top of it saved at most another 17% of the Newton iterations (61,264 with chgtol 1e-13 alone) and were not adopted.
 - Parallel unit devices on identical nets are merged into one instance with m = count before simulation (``xschem/merge_parallel.py``). The kit scales its mismatch by 1/sqrt(m W L), so the statistics stay those of the units. This took the peak detector from 170 to 71 model instances and LimGm from 164 to 111, and halved the peakdet testbench's time.
 - The LimGm testbench was split, so that its carrier run no longer carries the VGA, the CGA and two more LimGm copies. The two parts take 123 s against 266 s before, and the release fault runs only the static part.
 - Rise and release runs stop when their figures are measured (40 and 50 us instead of 50 and 60 us), and the mismatch ramp is 24 us instead of 40 us at the same slope.

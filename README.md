@@ -20,37 +20,38 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit ad48c94 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp. The bits testbench sends 0xB0B9 and, at 0.5 and 50 mV, also 0x0A6B from a second ramp, a word that begins with its four zeros. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
+The figures below come from one whole `.ci/run` on a clean clone of commit 767af08 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). In that run the bias testbench's fast ramp at slow_cold stopped with a time step too small at the PTAT core's start-up, so the run failed there and did not go on to `signoff/core.toml`; the ptat rows below come from `signoff sim` of the bias testbench at the four corners after its fix (commit 08525aa). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp. The bits testbench sends 0xB0B9 and, at 0.5 and 50 mV, also 0x0A6B from a second ramp, a word that begins with its four zeros. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
-| regulation | regulation, 0.5 to 50 mV | 0.76 dB at slow_cold, 0.5 mV (0.32 to 0.76 dB) | within 2 dB | yes |
-| low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0165 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
+| regulation | regulation, 0.5 to 50 mV | 0.75 dB at slow_cold, 0.5 mV (0.32 to 0.75 dB) | within 2 dB | yes |
+| low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0157 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
-| bits | bits, 0.5 and 50 mV | 0 errors | 0 | yes |
+| bits | bits, 0.5 and 50 mV | 0 errors in 0xB0B9 and in 0x0A6B from power-up | 0 | yes |
 | zero_drift | bits | 0.79 dB at fast_cold, 50 mV | at most 1 dB | yes |
-| power, power_low | bits | 0.72 mW at tt | at most 1.2 mW (0.8 mW) | yes |
+| power, power_low | bits; startup for no input | 0.73 mW at tt over the data word; 0.90 mW with no input (vst at the top clamp, startup run at tt, supply current over 13 to 16 us with the 10 uA into ibias) | at most 1.2 mW (0.8 mW) | power yes; power_low yes over the data word, not with no input |
 | rise_settle | rise | 9.0 us at slow_hot, 0.5 mV | at most 30 us | yes |
-| rise_undershoot | rise | 0.81 dB at fast_cold | at most 1 dB | yes |
-| attack | rise | 2.82 dB/us at slow_cold | at least 1 dB/us | yes |
-| release | release, from 5 and 50 mV | 0.0341 to 0.0601 dB/us | 0.032 to 0.0625 dB/us | yes |
-| mismatch | mismatch, 30 samples at slow_cold | 1.55 dB, 10 of 30 outside (0.15 to 1.55 dB) | at most 1 dB | no |
-| startup, idle_gain (own) | startup | 4.14 us, 0.69 dB at slow_cold | at most 5 us, within 1 dB | yes |
+| rise_undershoot | rise | 0.86 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
+| attack | rise | 2.83 dB/us at slow_cold | at least 1 dB/us | yes |
+| release | release, from 5 and 50 mV | 0.0338 to 0.0600 dB/us | 0.032 to 0.0625 dB/us | yes |
+| mismatch | mismatch, 30 samples at slow_cold | 1.47 dB, 10 of 30 outside (0.02 to 1.47 dB) | at most 1 dB | no |
+| startup, idle_gain (own) | startup | supply current and CGA replica settled 4.33 us after a 1 us ramp (no signal); idle gap 0.58 dB, both at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
-| peakdet_stability, cga_stability | stability | 47.4 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
-| peak_error (own) | peakdet | -4.37% at slow_cold (-0.15% at fast_cold) | within 3% | no |
-| peak_ringing, hold_time_constant (own) | peakdet | 0.12% at fast_cold, 0.92 us at slow_hot | at most 1%, at most 1 us | yes |
-| one_zero_ratio (own) | bits, 50 mV | 9.55 dB at slow_cold (11.0 dB at slow_hot) | 11 to 13 dB | no |
-| preamble_level (own) | bits | +9.50 dB at slow_cold, 50 mV; +1.70 dB at slow_cold, 5 mV | within 1 dB | no |
+| peakdet_stability, cga_stability | stability | 48.7 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
+| peak_error (own) | peakdet | -4.38% at slow_cold (-0.18% at fast_cold) | within 3% | no |
+| peak_ringing, hold_time_constant (own) | peakdet | 0.06% at fast_cold, 0.93 us at slow_hot | at most 1%, at most 1 us | yes |
+| one_zero_ratio (own) | bits, 50 mV | 9.56 dB at slow_cold (11.0 dB at slow_hot) | 11 to 13 dB | no |
+| preamble_level (own) | bits | +1.79 dB at slow_hot and +1.57 dB at slow_cold, 50 mV; +0.84 dB at slow_cold, 5 mV | within 1 dB | no |
 | limgm_attack (own) | limgm | 3.58 to 5.68 dB/us | 3.5 to 6 dB/us | yes |
-| limgm_release (own) | limgm | 0.0349 to 0.0562 dB/us | 0.032 to 0.0625 dB/us | yes |
+| limgm_top_attack (own) | limgm | 3.55 times I_att at slow_cold (up to 5.61) | at least 3 | yes |
+| limgm_release (own) | limgm | 0.0349 to 0.0561 dB/us | 0.032 to 0.0625 dB/us | yes |
 | limgm_spread (own) | limgm | 1.49 at slow_hot | at most 1.5 | yes |
 | limgm_headroom (own) | limgm | 97.8 mV at slow_cold | at least 50 mV | yes |
-| limgm_linear_range (own) | limgm_carrier | 48.0 to 90.1 mV | 40 to 110 mV | yes |
-| vref_resistance, clamp_leakage (own) | limgm | 868 ohm, 0.39% at slow_hot | at most 2800 ohm, 5% | yes |
-| detector_law, detector_pole, detector_offset (own) | askdet | -2.16%, 324 to 540 kHz, 0.12 mV | 5%, 300 to 600 kHz, 5 mV | yes |
+| limgm_linear_range (own) | limgm_carrier | 47.8 to 89.8 mV | 40 to 110 mV | yes |
+| vref_resistance, clamp_leakage (own) | limgm | 870 ohm, 0.41% at slow_hot | at most 2800 ohm, 5% | yes |
+| detector_law, detector_pole, detector_offset (own) | askdet | -1.98%, 324 to 540 kHz, 0.12 mV | 5%, 300 to 600 kHz, 5 mV | yes |
 | hysteresis, comparator_delay (own) | comparator | 13.7 to 17.4 mV, 0.045 us | 10 to 20 mV, 0.3 us | yes |
-| ptat_fast_ramp, ptat_slow_ramp (own) | bias, 1 us and 1 ms ramps | 0.55 uA at slow_cold | 0.5 to 1.5 uA | yes |
+| ptat_fast_ramp, ptat_slow_ramp (own) | bias, 1 us and 1 ms ramps | 0.55 uA at slow_cold (`signoff sim` at commit 08525aa) | 0.5 to 1.5 uA | yes |
 | cga_gain (own) | cga | 12.03 to 12.15 dB | 11 to 13 dB | yes |
 | vga_bandwidth (own) | vga_stage | 37.0 MHz at slow_hot | at least 30 MHz | yes |
 | vga_noise (own) | vga_stage | 9.48 nV/rtHz at slow_hot | at most 8 nV/rtHz | no |
@@ -59,13 +60,13 @@ The rows judged on the receiver model (fall_overshoot, fall_settle, yield, agc_s
 
 ## Layout
 
-The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only). LimGm met every one of its rows from its extracted layout at commit 98317ff (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners), before its top-region sink was added; the layout with the sink passes DRC and LVS, but its rows have not been read from it since. The receiver still simulates LimGm from its schematic, because its extracted netlist makes every receiver run 43% slower (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
+The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only); the peak detector's netlist is Magic's extraction with its parallel fingers and units merged into one device each (`make extracted`), which signoff matches against the schematic. LimGm met every one of its rows from its extracted layout at commit 98317ff (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners), before its top-region sink was added; the layout with the sink passes DRC and LVS, but its rows have not been read from it since. The receiver still simulates LimGm from its schematic: Magic's extracted netlist of it made every receiver run 43% slower, and the merged extraction has not been tried on it (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
 
 ![Core layout](doc/plots/core_layout.png)
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. A whole `.ci/run` took about 43,300 CPU seconds, 100.7 minutes on 8 cores (clean clone of commit ad48c94), against its budget of 10,000 CPU seconds.
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's configuration took about 43,900 CPU seconds, and a clean-clone `.ci/run` of commit 767af08 reached the end of it after 98 minutes on 8 cores; `signoff/core.toml` adds about 14 minutes of mostly serial steps, so `make test` runs it beside the receiver's configuration. The budget is 10,000 CPU seconds and CI's limit 120 minutes (see `signoff/pending`).
 
 ## Getting started
 
@@ -76,7 +77,7 @@ bash .ci/setup && make typical
 bash .ci/setup && make test
 ```
 
-`signoff` is a tool the project needs: it runs the testbenches at every corner and judges each figure against the limits of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` draws the core (`make layout`), runs `signoff/surga.toml` for the receiver and `signoff/core.toml` for the drawn core (DRC, LVS and one row on each drawn cell). Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which `make test` prints.
+`signoff` is a tool the project needs: it runs the testbenches at every corner and judges each figure against the limits of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` draws the core (`make layout`), extracts the peak detector (`make extracted`), and runs `signoff/surga.toml` for the receiver and, beside it, `signoff/core.toml` for the drawn core (DRC, LVS and one row on each drawn cell). Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which `make test` prints.
 
 ## Pins
 
