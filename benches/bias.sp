@@ -36,7 +36,7 @@ xl7_s o7_s o7_s 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * The core's start-up is a regenerative event of a few ns. With the receiver testbenches' charge
 * floor (chgtol 1e-13, 1e-17 C with reltol 1e-4) the fast ramp at slow_cold stopped there with a
-* time step too small, so this short testbench keeps the kit default, a floor of 1e-18 C
+* time step too small, so this short testbench keeps ngspice's default chgtol, a floor of 1e-18 C
 .option chgtol=1e-14
 
 .control

@@ -303,7 +303,7 @@ Operating point at a ramped supply
    The startup testbench's gain at the clamp came out near zero, because ngspice takes a PWL source's time-zero value for a standalone operating point and so found the receiver at vdd = 0. The supply source now has a DC value for the operating point, and its transient still starts from the ramp. A one-interval ``ac lin 2`` also wrote a single row, so the sweep has three points.
 
 Whole run past CI's time limit
-   With the second bits word at 0.5 and 50 mV, the whole `.ci/run` did not finish within CI's 7200 s. On this host a regulation run at tt and 5 mV took 627 s before LimGm's top-region sink and 670 s with it, two runs at a time, against about 435 s in the CPU table of commit ad48c94, so most of the rise came from the host and the eight longer bits runs. Two changes cut every receiver run by about half (see doc/cpu_time.rst): the peak detector is simulated from Magic's extraction with its parallel fingers and units merged (216 MOS instances to 71, the same 2143.5 fF of wiring), and the truncation test's charge floor is 1e-17 C (chgtol 1e-13) instead of 1e-18 C. The first merged netlist left out the 1e15 ohm resistors that signoff gives the 26 nets which only capacitors touch, so the operating point met a singular matrix, and 15 of the first 25 regulation runs of a whole run stopped there; the merged netlist now has them. With them, one operating point of the vst preset's bisection (regulation at slow_cold and 50 mV, vst near 0.42 V) still failed, with ibias diverging, while the same deck with rshunt 1e12 (1 pA/V from every node to ground) converged; the receiver's testbenches now run with it. The clean-clone run of commit 767af08 then reached the end of the receiver's configuration after 98 minutes, but the bias testbench's fast ramp at slow_cold stopped with a time step too small at 0.954 us, where the PTAT core starts, a regenerative event of a few ns: it ran with chgtol 1e-13 or rshunt 1e12 alone and stopped with both (also with rshunt 1e14, not with 1e11 or 1e13), a fragile step rather than a fault of the circuit. That testbench keeps chgtol 1e-14 in its own deck and reads 0.554 to 0.950 uA at the four corners. With `signoff/core.toml` after it the whole run would take about 112 minutes on this host, so `make test` runs the two configurations side by side.
+   With the second bits word at 0.5 and 50 mV, the whole `.ci/run` did not finish within CI's 7200 s. On this host a regulation run at tt and 5 mV took 627 s before LimGm's top-region sink and 670 s with it, two runs at a time (`signoff sim` at commits 0bd8dfd and 92b4360, peak detector and storage unit extracted, LimGm schematic), against about 435 s in the CPU table of commit ad48c94, so most of the rise came from the host and the eight longer bits runs. Two changes cut every receiver run by about half (see doc/cpu_time.rst): the peak detector is simulated from Magic's extraction with its parallel fingers and units merged (216 MOS instances to 71, the same 2143.5 fF of wiring), and the truncation test's charge floor is 1e-17 C (chgtol 1e-13) instead of 1e-18 C. The first merged netlist left out the 1e15 ohm resistors that signoff gives the 26 nets which only capacitors touch, so the operating point met a singular matrix, and 15 of the first 25 regulation runs of a whole run stopped there; the merged netlist now has them. With them, one operating point of the vst preset's bisection (regulation at slow_cold and 50 mV, vst near 0.42 V) still failed, with ibias diverging, while the same deck with rshunt 1e12 (1 pA/V from every node to ground) converged; the receiver's testbenches now run with it. The clean-clone run of commit 767af08 then reached the end of the receiver's configuration after 98 minutes, but the bias testbench's fast ramp at slow_cold stopped with a time step too small at 0.954 us, where the PTAT core starts, a regenerative event of a few ns: it ran with chgtol 1e-13 or rshunt 1e12 alone and stopped with both (also with rshunt 1e14, not with 1e11 or 1e13), a fragile step rather than a fault of the circuit. That testbench keeps chgtol 1e-14 in its own deck and reads 0.554 to 0.950 uA at the four corners. With `signoff/core.toml` after it the whole run would take about 112 minutes on this host, so `make test` runs the two configurations side by side.
 
 Core layout
 -----------
