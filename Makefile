@@ -60,8 +60,12 @@ SIGNOFF ?= signoff
 test: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
-	$(SIGNOFF) run signoff/core.toml > build/core-signoff.log 2>&1 & core=$$!; \
+	start=$$(date +%s); \
+	( $(SIGNOFF) run signoff/core.toml; status=$$?; \
+	  echo "signoff run signoff/core.toml took $$(( $$(date +%s) - start )) s"; exit $$status ) \
+	  > build/core-signoff.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG); receiver=$$?; \
+	echo "signoff run $(CONFIG) took $$(( $$(date +%s) - start )) s"; \
 	wait $$core; drawn=$$?; \
 	echo "signoff run signoff/core.toml:"; cat build/core-signoff.log; \
 	test $$receiver -eq 0 && test $$drawn -eq 0

@@ -1,4 +1,4 @@
-* bits: supply ramp, 20 us preamble of ones, a 16-bit word with zeros at A/4; 0xB0B9, and at the range ends 0x0A6B from a second ramp
+* bits: supply ramp, 20 us preamble of ones, a 16-bit word with zeros at A/4; 0x0A6B at the range ends, 0xB0B9 between them
 .include benches/fixture.spice
 .param amp_mv = 5
 .param one = {amp_mv * 1e-3}
@@ -24,16 +24,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* At the ends of the input range the word begins with its four zeros, where the acquisition
+* from power-up is longest; mid-range the first zero follows four bits of the word
+if amplitude <= 0.5 or amplitude >= 50
+  alter vword dc = 1
+end
 save v(outp) v(outn) v(data) i(vsup)
 tran 2n 86u 0 2n
 wrdata bits.dat v(outp) v(outn) v(data) i(vsup)
-
-* At the ends of the input range the same ramp and preamble are followed by the word that begins
-* with its four zeros. The acquisition is longest there, and mid-range runs would only add CPU time.
-if amplitude <= 0.5 or amplitude >= 50
-  alter vword dc = 1
-  tran 2n 86u 0 2n
-  wrdata bits_zeros_first.dat v(outp) v(outn) v(data)
-end
 .endc
 .end

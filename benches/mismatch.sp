@@ -41,7 +41,8 @@ cav avg 0 0.5p
 .control
 set num_threads=1
 save v(avg) v(vpk)
-tran 1n 26u
+* 2 ns steps as in the receiver runs; 1 ns put sample 1 0.015 dB lower
+tran 1n 26u 0 2n
 let tcross = -1
 meas tran tcross when v(avg)=0 fall=last from=3u
 if tcross > 3e-6

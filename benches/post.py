@@ -9,17 +9,15 @@ import numpy as np
 import measure
 from measure import MeasureError
 
+# At the ends of the input range the word begins with its four zeros
 WORD = 0xB0B9
-# A second run from power-up sends a word that begins with its four zeros
 WORD_ZEROS_FIRST = 0x0A6B
 RANGE_ENDS_MV = (0.5, 50)
 PREAMBLE_END = 21e-6
 PREAMBLE_PERIODS = 10
 BIT_TIME = 4e-6
 LATENCY = 1.0e-6
-# last one ends with its edge at 37.00 to 37.02 us, the zeros end at 53.00 us
-LAST_ONE_END = 37e-6
-ZEROS = (37.02e-6, 53e-6)
+EDGE = 20e-9
 RISE_STEP = 14e-6
 RELEASE_STEP = 14e-6
 RELEASE_FIT = (4e-6, 24e-6)
@@ -101,41 +99,48 @@ def word_decisions(data, word):
     return decisions, measure.bit_errors(decisions, expected)
 
 
+def word_sent(amplitude):
+    if amplitude <= RANGE_ENDS_MV[0] or amplitude >= RANGE_ENDS_MV[1]:
+        return WORD_ZEROS_FIRST
+    return WORD
+
+
+def four_zeros(word):
+    """Start and end of the first four consecutive zeros of a word sent after the preamble."""
+    bits = measure.word_bits(word)
+    for index in range(len(bits) - 3):
+        if not any(bits[index:index + 4]):
+            start = PREAMBLE_END + index * BIT_TIME
+            return start, start + 4 * BIT_TIME
+    raise MeasureError(f"word {word:#06x} has no four consecutive zeros")
+
+
 def bits(folder):
     data = measure.read_wrdata(folder / "bits.dat", ["v(outp)", "v(outn)", "v(data)", "i(vsup)"], end=STOP["bits"])
-    decisions, errors = word_decisions(data, WORD)
+    word = word_sent(run_setting("SIGNOFF_AMP_MV"))
+    decisions, errors = word_decisions(data, word)
+    zeros = four_zeros(word)
 
-    # The deck sends the second word at the ends of the input range only
-    amplitude = run_setting("SIGNOFF_AMP_MV")
-    decisions_zeros_first, errors_zeros_first = [], 0
-    if amplitude <= RANGE_ENDS_MV[0] or amplitude >= RANGE_ENDS_MV[1]:
-        zeros_first = measure.read_wrdata(folder / "bits_zeros_first.dat", ["v(data)"], end=STOP["bits"])
-        decisions_zeros_first, errors_zeros_first = word_decisions(zeros_first, WORD_ZEROS_FIRST)
+    # The last one ends at the first zero's edge
     stamps, amplitude, _ = output_levels(data)
-    drift = attempt(lambda: measure.drift_db(stamps, amplitude, *ZEROS))
-    one_zero = attempt(lambda: one_zero_db(stamps, amplitude))
+    drift = attempt(lambda: measure.drift_db(stamps, amplitude, zeros[0] + EDGE, zeros[1]))
+    one_zero = attempt(lambda: float(measure.level_db(
+        measure.whole_periods_before(stamps, amplitude, zeros[0]),
+        measure.whole_periods_after(stamps, amplitude, zeros[0] + EDGE))))
     preamble = attempt(lambda: float(measure.level_db(
         measure.whole_periods_before(stamps, amplitude, PREAMBLE_END, PREAMBLE_PERIODS))))
-    word = (data["time"] >= PREAMBLE_END) & (data["time"] <= PREAMBLE_END + len(decisions) * BIT_TIME)
-    supply_current = -np.trapezoid(data["i(vsup)"][word], data["time"][word])
-    supply_current /= data["time"][word][-1] - data["time"][word][0]
+    during_word = (data["time"] >= PREAMBLE_END) & (data["time"] <= PREAMBLE_END + len(decisions) * BIT_TIME)
+    supply_current = -np.trapezoid(data["i(vsup)"][during_word], data["time"][during_word])
+    supply_current /= data["time"][during_word][-1] - data["time"][during_word][0]
     return {
-        "errors": errors + errors_zeros_first,
-        "errors_zeros_first": errors_zeros_first,
+        "errors": errors,
         "power_mw": (supply_current + IBIAS) * supply() * 1e3,
         "drift_db": drift,
         "one_zero_db": one_zero,
         "preamble_db": preamble,
+        "word": f"{word:#06x}",
         "decisions": "".join(str(bit) for bit in decisions),
-        "decisions_zeros_first": "".join(str(bit) for bit in decisions_zeros_first) or "not sent",
     }
-
-
-def one_zero_db(stamps, amplitude):
-    """Output ratio of the last one to the first zero of the run, across one edge."""
-    one = measure.whole_periods_before(stamps, amplitude, LAST_ONE_END)
-    zero = measure.whole_periods_after(stamps, amplitude, ZEROS[0])
-    return float(measure.level_db(one, zero))
 
 
 def acquired(stamps, level, step_time):

@@ -95,11 +95,9 @@ def word_data(word, latency=0.4e-6, high=1.2, wrong=()):
     return data
 
 
-def write_bits(folder, amplitude, data=None, zeros_first_data=None, current=-500e-6):
-    data = data or word_data(post.WORD)
-    zeros_first_data = zeros_first_data or word_data(post.WORD_ZEROS_FIRST)
-    write_output(folder, "bits.dat", amplitude, 86e-6, lambda t: {**data(t), "i(vsup)": current + 0 * t})
-    write_output(folder, "bits_zeros_first.dat", lambda t: 0.150 + 0 * t, 86e-6, zeros_first_data)
+def write_bits(folder, amplitude, data=None, word=post.WORD_ZEROS_FIRST, current=-500e-6, stop=86e-6):
+    data = data or word_data(word)
+    write_output(folder, "bits.dat", amplitude, stop, lambda t: {**data(t), "i(vsup)": current + 0 * t})
 
 
 def test_bits_need_the_supply(tmp_path, monkeypatch):
@@ -110,48 +108,51 @@ def test_bits_need_the_supply(tmp_path, monkeypatch):
         post.bits(tmp_path)
 
 
-def test_bits_count_a_stuck_output(tmp_path, monkeypatch):
+@pytest.mark.parametrize("amplitude, zeros", [("50", 9), ("5", 8)])
+def test_bits_count_a_stuck_output(tmp_path, monkeypatch, amplitude, zeros):
+    # 0x0A6B holds nine zeros and 0xB0B9 eight
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
     stuck = lambda t: {"v(data)": 1.2 + 0 * t}
-    write_bits(tmp_path, lambda t: 0.150 + 0 * t, stuck, stuck)
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, stuck)
     figures = post.bits(tmp_path)
-    # 0xB0B9 holds eight zeros and 0x0A6B nine
-    assert figures["errors"] == 17
-    assert figures["errors_zeros_first"] == 9
+    assert figures["errors"] == zeros
     assert figures["drift_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(0.612, rel=1e-3)
 
 
-def test_bits_both_words_recovered(tmp_path, monkeypatch):
+@pytest.mark.parametrize("amplitude, word, decisions", [
+    ("0.5", "0x0a6b", "0000101001101011"),
+    ("5", "0xb0b9", "1011000010111001"),
+    ("50", "0x0a6b", "0000101001101011"),
+])
+def test_bits_word_follows_the_amplitude(tmp_path, monkeypatch, amplitude, word, decisions):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
-    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, word=int(word, 16))
     figures = post.bits(tmp_path)
     assert figures["errors"] == 0
-    assert figures["decisions"] == "1011000010111001"
-    assert figures["decisions_zeros_first"] == "0000101001101011"
+    assert figures["word"] == word
+    assert figures["decisions"] == decisions
 
 
 def test_bits_leading_zeros_read_as_ones_are_counted(tmp_path, monkeypatch):
     # the slow corners' fault: the four leading zeros of 0x0A6B come out as ones, the rest is right
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
-    write_bits(tmp_path, lambda t: 0.150 + 0 * t, zeros_first_data=word_data(post.WORD_ZEROS_FIRST, high=1.08, wrong=(0, 1, 2, 3)))
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, word_data(post.WORD_ZEROS_FIRST, high=1.08, wrong=(0, 1, 2, 3)))
     figures = post.bits(tmp_path)
     assert figures["errors"] == 4
-    assert figures["errors_zeros_first"] == 4
-    assert figures["decisions_zeros_first"] == "1111101001101011"
+    assert figures["decisions"] == "1111101001101011"
 
 
-def test_bits_words_in_the_wrong_runs_are_errors(tmp_path, monkeypatch):
+@pytest.mark.parametrize("amplitude, sent", [("50", post.WORD), ("5", post.WORD_ZEROS_FIRST)])
+def test_bits_the_other_word_is_errors(tmp_path, monkeypatch, amplitude, sent):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
-    write_bits(tmp_path, lambda t: 0.150 + 0 * t, word_data(post.WORD_ZEROS_FIRST), word_data(post.WORD))
-    figures = post.bits(tmp_path)
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, word=sent)
     swapped = bin(post.WORD ^ post.WORD_ZEROS_FIRST).count("1")
-    assert figures["errors"] == 2 * swapped
-    assert figures["errors_zeros_first"] == swapped
+    assert post.bits(tmp_path)["errors"] == swapped
 
 
 def test_bits_need_the_amplitude(tmp_path, monkeypatch):
@@ -165,34 +166,23 @@ def test_bits_need_the_amplitude(tmp_path, monkeypatch):
         post.bits(tmp_path)
 
 
-def test_bits_mid_range_judges_the_first_word_alone(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
-    write_bits(tmp_path, lambda t: 0.150 + 0 * t, word_data(post.WORD, wrong=(4,)))
-    (tmp_path / "bits_zeros_first.dat").unlink()
-    figures = post.bits(tmp_path)
-    assert figures["errors"] == 1
-    assert figures["errors_zeros_first"] == 0
-    assert figures["decisions_zeros_first"] == "not sent"
-
-
-@pytest.mark.parametrize("amplitude", ["0.5", "50"])
-def test_bits_range_ends_need_the_second_word(tmp_path, monkeypatch, amplitude):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
-    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
-    (tmp_path / "bits_zeros_first.dat").unlink()
-    with pytest.raises(MeasureError, match="bits_zeros_first"):
-        post.bits(tmp_path)
-
-
-def test_bits_second_word_cut_short_fails(tmp_path, monkeypatch):
+def test_bits_run_cut_short_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
-    write_bits(tmp_path, lambda t: 0.150 + 0 * t)
-    write_output(tmp_path, "bits_zeros_first.dat", lambda t: 0.150 + 0 * t, 60e-6, word_data(post.WORD_ZEROS_FIRST))
+    write_bits(tmp_path, lambda t: 0.150 + 0 * t, stop=60e-6)
     with pytest.raises(MeasureError):
         post.bits(tmp_path)
+
+
+@pytest.mark.parametrize("word, window", [(0xB0B9, (37e-6, 53e-6)), (0x0A6B, (21e-6, 37e-6)), (0x0F0F, (21e-6, 37e-6)), (0xF00F, (37e-6, 53e-6))])
+def test_four_zeros_of_a_word(word, window):
+    assert post.four_zeros(word) == pytest.approx(window)
+
+
+@pytest.mark.parametrize("word", [0xFFFF, 0xAAAA, 0x8889])
+def test_four_zeros_missing(word):
+    with pytest.raises(MeasureError, match="four consecutive zeros"):
+        post.four_zeros(word)
 
 
 def test_rise_keeps_the_figures_it_can_measure(tmp_path, capsys, monkeypatch):
@@ -255,37 +245,51 @@ def test_bits_preamble_level_keeps_its_sign(tmp_path, monkeypatch, offset_db):
     assert post.bits(tmp_path)["preamble_db"] == pytest.approx(offset_db, abs=0.05)
 
 
-def zero_run(drift_db_per_us=0.0, one_zero_db=12.0, early_drop_db=0.0):
-    """Ones until 37 us, zeros from 37.02 to 53 us, ones after."""
+ZERO_RUNS = {"50": 21e-6, "5": 37e-6}
+
+
+def zero_run(start, drift_db_per_us=0.0, one_zero_db=12.0, early_drop_db=0.0):
+    """Ones until start, zeros from start + 20 ns for 16 us, ones after."""
     def amplitude(t):
-        zero_level = -one_zero_db + drift_db_per_us * (t - 37.02e-6) / 1e-6
-        zero_level = zero_level - early_drop_db * (t > 37.5e-6)
-        level = np.where((t >= 37.0e-6) & (t < 53.0e-6), zero_level, 0.0)
+        zero_level = -one_zero_db + drift_db_per_us * (t - start - 20e-9) / 1e-6
+        zero_level = zero_level - early_drop_db * (t > start + 0.5e-6)
+        level = np.where((t >= start) & (t < start + 16e-6), zero_level, 0.0)
         return 0.150 * 10 ** (level / 20)
     return amplitude
 
 
+@pytest.mark.parametrize("amplitude", ["50", "5"])
 @pytest.mark.parametrize("rate", [0.0625, -0.0625])
-def test_bits_drift_over_the_whole_run_of_zeros(tmp_path, monkeypatch, rate):
+def test_bits_drift_over_the_whole_run_of_zeros(tmp_path, monkeypatch, rate, amplitude):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
-    write_bits(tmp_path, zero_run(rate))
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    write_bits(tmp_path, zero_run(ZERO_RUNS[amplitude], rate))
     figures = post.bits(tmp_path)
     assert figures["drift_db"] == pytest.approx(0.975, abs=0.03)
 
 
-def test_bits_drift_sees_a_drop_early_in_the_zeros(tmp_path, monkeypatch):
+@pytest.mark.parametrize("amplitude", ["50", "5"])
+def test_bits_drift_sees_a_drop_early_in_the_zeros(tmp_path, monkeypatch, amplitude):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
-    write_bits(tmp_path, zero_run(early_drop_db=0.8))
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    write_bits(tmp_path, zero_run(ZERO_RUNS[amplitude], early_drop_db=0.8))
     assert post.bits(tmp_path)["drift_db"] == pytest.approx(0.8, abs=0.03)
 
 
-@pytest.mark.parametrize("ratio", [12.0, 8.0])
-def test_bits_one_to_zero_ratio(tmp_path, monkeypatch, ratio):
+def test_bits_drift_reads_the_zeros_of_the_word_sent(tmp_path, monkeypatch):
+    # the zeros of 0xB0B9 drift, those of 0x0A6B do not: at 50 mV the drift is that of 0x0A6B's
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_AMP_MV", "50")
-    write_bits(tmp_path, zero_run(one_zero_db=ratio))
+    write_bits(tmp_path, zero_run(ZERO_RUNS["5"], 0.0625))
+    assert post.bits(tmp_path)["drift_db"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitude", ["50", "5"])
+@pytest.mark.parametrize("ratio", [12.0, 8.0])
+def test_bits_one_to_zero_ratio(tmp_path, monkeypatch, ratio, amplitude):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    write_bits(tmp_path, zero_run(ZERO_RUNS[amplitude], one_zero_db=ratio))
     assert post.bits(tmp_path)["one_zero_db"] == pytest.approx(ratio, abs=0.05)
 
 
