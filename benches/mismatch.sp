@@ -42,6 +42,8 @@ cav avg 0 0.5p
 set num_threads=1
 save v(avg) v(vpk)
 * 2 ns steps as in the receiver runs; 1 ns put sample 1 0.015 dB lower
+* The run ends once 20 nA of attack, about three release currents, show the crossing passed
+stop when v(avg) < -0.02
 tran 1n 26u 0 2n
 let tcross = -1
 meas tran tcross when v(avg)=0 fall=last from=3u

@@ -28,7 +28,10 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"regulation": 26e-6, "bits": 86e-6, "rise": 32e-6, "release": 38e-6, "startup": 22e-6}
+STOP = {"regulation": 20e-6, "bits": 86e-6, "rise": 28e-6, "release": 38e-6, "startup": 22e-6}
+# Below 1 mV the last approach to the setpoint is slowest (slow_hot), so those regulation runs are longer
+LOW_INPUT_MV = 1
+LOW_INPUT_STOP = 26e-6
 DETECTOR_WINDOW = (15e-6, 20e-6)
 
 
@@ -72,8 +75,13 @@ def output_levels(data):
     return stamps, amplitude, measure.level_db(np.maximum(amplitude, 1e-6))
 
 
+def regulation_stop(amplitude):
+    return LOW_INPUT_STOP if amplitude < LOW_INPUT_MV else STOP["regulation"]
+
+
 def regulation(folder):
-    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=STOP["regulation"])
+    stop_time = regulation_stop(run_setting("SIGNOFF_AMP_MV"))
+    data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=stop_time)
     stamps, amplitude, level = output_levels(data)
     stop = stamps[-1]
 

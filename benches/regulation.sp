@@ -2,6 +2,7 @@
 .include benches/fixture.spice
 .param amp_mv = 5
 .param preset_mv = {amp_mv}
+.csparam amplitude = {amp_mv}
 .include benches/preset.spice
 
 vsup vdd 0 {vdd}
@@ -13,7 +14,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outp) v(outn)
-tran 2n 26u 0 2n
+
+* Below 1 mV the last approach to the setpoint is slowest
+if amplitude < 1
+  tran 2n 26u 0 2n
+else
+  tran 2n 20u 0 2n
+end
 wrdata regulation.dat v(outp) v(outn)
 .endc
 .end

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outp) v(outn)
-tran 2n 32u 0 2n
+tran 2n 28u 0 2n
 wrdata rise.dat v(outp) v(outn)
 .endc
 .end

@@ -28,7 +28,8 @@ def acquisition(final_db, start_db=8.0, rate_db_per_us=4.0):
     return amplitude
 
 
-def test_regulation_reads_level_both_signs(tmp_path):
+def test_regulation_reads_level_both_signs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
     write_output(tmp_path, "regulation.dat", acquisition(1.2), post.STOP["regulation"])
     figures = post.regulation(tmp_path)
     assert figures["error_db"] == pytest.approx(1.2, abs=0.02)
@@ -37,32 +38,59 @@ def test_regulation_reads_level_both_signs(tmp_path):
     assert post.regulation(tmp_path)["level_db"] == pytest.approx(-1.2, abs=0.02)
 
 
-def test_regulation_refuses_a_moving_level(tmp_path):
+def test_regulation_refuses_a_moving_level(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
     write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((6 - 0.05 * t / 1e-6) / 20), post.STOP["regulation"])
     with pytest.raises(MeasureError):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_slow_creep_from_below(tmp_path):
+def test_regulation_refuses_a_slow_creep_from_below(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
     # the first cut's slow_hot case: -1.75 dB climbing at 0.009 dB/us
     write_output(tmp_path, "regulation.dat", lambda t: 0.150 * 10 ** ((-1.75 + 0.009 * t / 1e-6) / 20), post.STOP["regulation"])
     with pytest.raises(MeasureError, match="still moving"):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_level_that_never_stood_above(tmp_path):
+def test_regulation_refuses_a_level_that_never_stood_above(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
     write_output(tmp_path, "regulation.dat", acquisition(-1.0, start_db=1.5), post.STOP["regulation"])
     with pytest.raises(MeasureError, match="above its final value"):
         post.regulation(tmp_path)
 
 
-def test_regulation_refuses_a_short_record(tmp_path):
+def test_regulation_refuses_a_short_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
     write_output(tmp_path, "regulation.dat", acquisition(0.5), post.STOP["regulation"] - 2e-6)
     with pytest.raises(MeasureError, match="record ends"):
         post.regulation(tmp_path)
 
 
-def test_missing_waveform_fails(tmp_path):
+@pytest.mark.parametrize("amplitude, stop", [("0.5", 26e-6), ("0.2", 26e-6), ("1", 20e-6), ("50", 20e-6)])
+def test_regulation_run_length_follows_the_amplitude(tmp_path, monkeypatch, amplitude, stop):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    assert post.regulation_stop(float(amplitude)) == pytest.approx(stop)
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), stop)
+    assert post.regulation(tmp_path)["level_db"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_regulation_below_1_mv_refuses_the_short_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), post.STOP["regulation"])
+    with pytest.raises(MeasureError, match="record ends"):
+        post.regulation(tmp_path)
+
+
+def test_regulation_needs_the_amplitude(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_AMP_MV", raising=False)
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), post.LOW_INPUT_STOP)
+    with pytest.raises(MeasureError, match="SIGNOFF_AMP_MV"):
+        post.regulation(tmp_path)
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
     with pytest.raises(MeasureError):
         post.regulation(tmp_path)
 
