@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit 767af08 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.97 cores busy on average over the 5505 s of the receiver's configuration), so the wall time is close to the CPU time. The bias run at slow_cold (16 s) is the one that stopped with a time step too small.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit b550c48 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.95 on average over the 4196 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 740 s, so the wall time is a little above the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -13,76 +13,81 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - slow_hot (s)
      - fast_cold (s)
    * - regulation
-     - 8 of 26 us
-     - 2449
-     - 2312
-     - 2136
-     - 2611
+     - 6 of 20 us and 2 of 26 us
+     - 3101
+     - 2849
+     - 1743
+     - 2031
    * - bits
-     - 3 of 86 us, with a second 86 us transient at 0.5 and 50 mV
-     - 4549
-     - 4889
-     - 4289
-     - 4779
+     - 3 of 86 us
+     - 2477
+     - 2620
+     - 2430
+     - 2721
    * - rise
-     - 2 of 32 us
-     - 810
-     - 762
-     - 640
-     - 801
+     - 2 of 28 us
+     - 724
+     - 709
+     - 612
+     - 717
    * - release
      - 2 of 38 us
-     - 781
-     - 714
-     - 599
-     - 648
+     - 823
+     - 858
+     - 797
+     - 861
    * - startup
      - 1 of 22 us
+     - 140
+     - 146
      - 136
-     - 148
-     - 131
-     - 127
+     - 141
    * - mismatch
-     - 30 samples
+     - 30 samples, each up to 26 us
      - 
-     - 5222
+     - 2457
      - 
      - 
    * - askdet
      - 1
-     - 309
+     - 307
+     - 295
      - 297
-     - 314
-     - 313
+     - 308
    * - peakdet
      - 1
-     - 137
-     - 132
-     - 156
+     - 147
+     - 151
+     - 152
      - 149
    * - limgm, limgm_carrier
      - 1 each
-     - 431
-     - 374
-     - 288
-     - 392
+     - 378
+     - 351
+     - 285
+     - 376
    * - comparator
      - 1
-     - 107
-     - 107
-     - 88
-     - 92
+     - 83
+     - 87
+     - 90
+     - 93
    * - vga, vga_stage, cga, bias, stability
      - 1 each
-     - 175
-     - 180
-     - 157
-     - 176
+     - 188
+     - 189
+     - 169
+     - 189
 
-The receiver's configuration took 43,900 s of testbench runs, and the `.ci/run` of commit 767af08 reached the end of `signoff/surga.toml` after 98.2 minutes (5894 s with set-up, layout and tests), where it stopped. On the same host a regulation run at tt and 5 mV of the previous design took 627 s with two runs at a time, against about 435 s in the table of commit ad48c94 with eight, so this host is about 1.45 times slower than that one; the table of commit ad48c94 summed to about 43,300 s there, with two fewer 86 us bits transients per corner. `signoff/core.toml` took about 14 minutes more in a clean-clone run of commit 08525aa (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners, 686 s), mostly in steps that use one or a few cores, so `make test` runs it beside the receiver's configuration instead of after it.
+The receiver's testbench runs summed to 33,400 s, and the `.ci/run` of commit b550c48 took 4542 s (75.7 minutes) with set-up, layout and tests: `signoff/surga.toml` took 4461 s, with its planted faults (257 s) after the testbenches, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) 740 s beside it. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
 
 What was done to cut it:
 
+- The bits testbench runs one 86 us transient per amplitude: 0x0A6B, which begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Before, 0.5 and 50 mV sent both words, each from its own supply ramp, so a corner took five transients instead of three. Every figure of a run is read from the word it sends.
+- The mismatch testbench's largest step is 2 ns, as in the receiver runs, instead of the 1 ns that its tstep gave. Sample 1 took 126 s against 239 s and read 1.1350 against 1.1204 dB (1.1162 dB with 0.5 ns).
+- Regulation runs from 1 mV up stop at 20 us instead of 26 us, and rise runs at 28 us instead of 32 us. In the clean-clone run of commit 265746d every regulation run from 1 mV up moved by less than 0.0025 dB/us over 14 to 20 us against the 0.005 dB/us that the testbench accepts, and its level at 20 us differed from that at 26 us by at most 0.004 dB; at 0.5 mV and slow_hot the level still moved 0.0116 dB/us there, so runs below 1 mV keep 26 us. Every rise figure read the same at 28 us as at 32 us.
+- A mismatch run stops once LimGm's averaged current is 20 nA into attack, about three release currents past the crossing that it measures. Sample 1 stopped at 19.3 us of 26 us and read the same 1.1350 dB.
+- With chgtol 1e-13 the receiver runs' 2 ns largest step sets nearly every step: the regulation run at tt and 5 mV wrote 14,078 time points with reltol 1e-4 and with 1e-5, and 13,844 with 1e-3, so reltol no longer saves time. A larger step was not adopted, because the figures move with it. That run read 0.5377, 0.5405, 0.5815 and 0.6289 dB with 1, 2, 4 and 5 ns, and the rise run at fast_cold from 0.5 mV read an undershoot of 0.744, 0.861 and 1.232 dB with 1, 2 and 3 ns (3 ns saved 10% of its time), and stopped with a time step too small with 4 ns (copies of `signoff sim` run folders of commit 50e31eb, eight runs at a time).
 - The receiver's testbenches simulate the peak detector from Magic's extraction of its layout with parallel devices merged (``make extracted``: ``layout/extract.tcl`` and ``layout/extracted.py``). Magic writes one MOS instance for each finger and unit, 216 in the peak detector, and 8 shorted dummies; merged they are 71 instances with m = count, their junction areas and perimeters summed, with the same 1096 capacitors (2143.5 fF) as signoff's own extraction, which signoff matches against the schematic. A regulation run at tt and 5 mV (copies of a `signoff sim` run folder of commit 92b4360, both with chgtol 1e-13, run side by side) took 272 s against 386 s, with the same figure to 1e-7 dB and 15,162 against 15,163 time points. The nets that only capacitors touch get 1e15 ohm to ground as in signoff's extraction, and the receiver's testbenches run with rshunt 1e12, without which one operating point of the vst preset's bisection failed at slow_cold and 50 mV.
 - The truncation test's charge floor is reltol x chgtol. With reltol 1e-4 and the default chgtol of 1e-14 C it was 1e-18 C, ten times below SPICE's default; chgtol 1e-13 puts it back at 1e-17 C, while reltol stays 1e-4 for the Newton iterations and for every charge above 1e-13 C. In copies of the same run folder the regulation run at tt and 5 mV wrote 14,078 time points against 21,949 and read 0.5405 against 0.5465 dB. `signoff sim` runs of commit 92b4360 with and without it gave, for bits at slow_cold, zero drift 0.3846 against 0.3851 dB at 0.5 mV and 0.5608 against 0.5751 dB at 50 mV (2.5% of the figure, 1.4% of its 1 dB limit), one_zero 9.564 against 9.557 dB and the preamble level 1.564 dB in both, and for rise at fast_cold from 0.5 mV an undershoot of 0.861 against 0.859 dB. The zero drift at 50 mV moved by more than the 2% that reltol 1e-3 was judged by (below); chgtol was kept because it leaves the Newton tolerance, which sets how closely vpk is compared with vset, where it was. trtol 14, maxord 3, abstol 1e-11, chgtol 1e-12 and a 3 or 4 ns largest step on top of it saved at most another 17% of the Newton iterations (61,264 with chgtol 1e-13 alone) and were not adopted.
 - Parallel unit devices on identical nets are merged into one instance with m = count before simulation (``xschem/merge_parallel.py``). The kit scales its mismatch by 1/sqrt(m W L), so the statistics stay those of the units. This took the peak detector from 170 to 71 model instances and LimGm from 164 to 111, and halved the peakdet testbench's time.

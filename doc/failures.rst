@@ -240,11 +240,13 @@ Acquisition at 50 mV outlasting the preamble
    At slow_cold and slow_hot the output still stands 5 to 9 dB above the setpoint at the end of the 20 us preamble at 50 mV, because vst must travel 150 to 240 mV at 7 to 13 mV/us, and the gain law's slope falls from about 400 dB/V in its middle to under 100 dB/V near the top, so the average attack over the whole shed is 2.5 to 3 dB/us against the 3.6 to 4.6 dB/us that LimGm gives at the loop's working positions. Three changes were made in turn: the cascode bias of LimGm's control generator no longer has a zero-current state (which had held slow_cold at the top clamp), the top clamp moved down to the knee of the law, and the power-up timer ends about 2 us after the bias starts. The bits still come out right at every corner, since the first zero comes 4 us after the preamble, but the preamble_level row is not met at the slow corners. A faster attack while the output is far above the setpoint (a second, clipped stage above LimGm's linear range) would be needed.
 
 Leading zeros read as ones after power-up
-   A word that begins with its four zeros (0x0A6B) lost them at slow_cold and slow_hot at 50 mV. The preamble ended 9.5 and 7.6 dB above the setpoint, so a zero at A/4 came out near 150 mV, LimGm attacked it as the signal and the detector sliced it as a one. The bits testbench sent only 0xB0B9, whose first zero comes 4 us after the preamble, when the attack has finished. It now sends 0x0A6B from a second supply ramp at 0.5 and 50 mV. Three causes were read from that word's run with the loop's nodes saved (a copy of the bits testbench through ``signoff sim`` at slow_cold and slow_hot, LimGm from its schematic, the peak detector and the storage unit extracted). The gain law flattens above vmid, so its last 3 to 7 dB took 4 to 7 us of the preamble at I_att. The peak detector's bias node ns, which gates about thirty 1/10 um units, was charged by one unit current and came up only 3 to 4 us after the ramp at slow_cold, and the power-up timer starts only then, so the hold ended at 5.1 us. The attack through the used range and the linear approach take the rest.
+   A word that begins with its four zeros (0x0A6B) lost them at slow_cold and slow_hot at 50 mV. The preamble ended 9.5 and 7.6 dB above the setpoint, so a zero at A/4 came out near 150 mV, LimGm attacked it as the signal and the detector sliced it as a one. The bits testbench sent only 0xB0B9, whose first zero comes 4 us after the preamble, when the attack has finished. At 0.5 and 50 mV it now sends 0x0A6B instead. Three causes were read from that word's run with the loop's nodes saved (a copy of the bits testbench through ``signoff sim`` at slow_cold and slow_hot, LimGm from its schematic, the peak detector and the storage unit extracted). The gain law flattens above vmid, so its last 3 to 7 dB took 4 to 7 us of the preamble at I_att. The peak detector's bias node ns, which gates about thirty 1/10 um units, was charged by one unit current and came up only 3 to 4 us after the ramp at slow_cold, and the power-up timer starts only then, so the hold ended at 5.1 us. The attack through the used range and the linear approach take the rest.
 
    Two changes were simulated in turn. LimGm got a top-region sink: a weak-inversion pair compares vst with the clamp string one segment under vmid, so its share follows the gain law over temperature, half its tail is taken off as a dead zone, and six copies of the rest (up to 8 I_att) sink from vst while LimGm is at its attack clip. With the timer capacitor cut from 0.15 to 0.1 pF as well, the hold ended at 3.7 us (slow_hot) and 4.6 us (slow_cold), and the preamble ended 2.0 and 5.7 dB high, with 0 and 4 errors. The ns diode and its source are now four units each, which keeps every mirror ratio and brings ns up within the ramp. The hold now ends at 2.5 us (slow_hot) and 2.7 us (slow_cold), and 0x0A6B comes out whole at both corners. The preamble_level row is still not met there, because the last 3 dB follow the loop's linear time constant of 2 to 2.5 us.
 
    The first version of the sink passed its current while the supply ramped, because e lags the supply, so LimGm's clip flag was high while vst overshot past the segment. The receiver then woke 2.4 dB (fast_cold) and 1.0 dB (tt) under the clamp (startup testbench). Its off switch also leaked about 2 nA from vst at slow_hot, which cut the release current from 6.9 to 4.9 nA (limgm testbench), and a 1/4 um switch still leaked 0.9 nA. Gating the switch with vpk, which the power-up hold keeps at vss, and a pull-up under it outside the clip cured both, but the switch then closed at every clip of the used range, and the rise undershoot from 0.5 mV at fast_cold went from 0.79 to 1.05 dB (copies of that run with and without the switch, 0.88 dB with the switch but without the vpk gate). The flag is now held low by a sense of vpk (MHN, MHFV) while the hold lasts, and it rises only once the top pair gives current beyond its dead zone (MHX, MHW, MHW2), so the switch stays open through the clips of the used range. The undershoot there reads 0.86 dB, the idle gap 0.02 to 0.58 dB over the four corners, and the preamble from power-up ends 1.6 dB (slow_cold) and 1.8 dB (slow_hot) above the setpoint. Outside the clip a u0/5 pull-up (MHUA, MHUB) lifts the node under the switch, so the switch sees a negative gate-source voltage and the release reads 6.91 nA at slow_hot again.
+
+   With 0x0A6B as the only word at 0.5 and 50 mV, the zero drift is read across its leading zeros. At 50 mV they drift 1.73 dB at slow_cold and 1.32 dB at slow_hot, against 1 dB, where the zeros of 0xB0B9, 16 us after the preamble, drifted 0.56 dB at slow_cold (clean-clone run of commit b550c48, and a hand run of the earlier two-word testbench). The preamble ends 1.57 and 1.79 dB above the setpoint at these corners, so the loop is still settling when the zeros start. The row is listed until the acquisition from power-up is complete within the preamble.
 
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.
@@ -304,6 +306,8 @@ Operating point at a ramped supply
 
 Whole run past CI's time limit
    With the second bits word at 0.5 and 50 mV, the whole `.ci/run` did not finish within CI's 7200 s. On this host a regulation run at tt and 5 mV took 627 s before LimGm's top-region sink and 670 s with it, two runs at a time (`signoff sim` at commits 0bd8dfd and 92b4360, peak detector and storage unit extracted, LimGm schematic), against about 435 s in the CPU table of commit ad48c94, so most of the rise came from the host and the eight longer bits runs. Two changes cut every receiver run by about half (see doc/cpu_time.rst): the peak detector is simulated from Magic's extraction with its parallel fingers and units merged (216 MOS instances to 71, the same 2143.5 fF of wiring), and the truncation test's charge floor is 1e-17 C (chgtol 1e-13) instead of 1e-18 C. The first merged netlist left out the 1e15 ohm resistors that signoff gives the 26 nets which only capacitors touch, so the operating point met a singular matrix, and 15 of the first 25 regulation runs of a whole run stopped there; the merged netlist now has them. With them, one operating point of the vst preset's bisection (regulation at slow_cold and 50 mV, vst near 0.42 V) still failed, with ibias diverging, while the same deck with rshunt 1e12 (1 pA/V from every node to ground) converged; the receiver's testbenches now run with it. The clean-clone run of commit 767af08 then reached the end of the receiver's configuration after 98 minutes, but the bias testbench's fast ramp at slow_cold stopped with a time step too small at 0.954 us, where the PTAT core starts, a regenerative event of a few ns: it ran with chgtol 1e-13 or rshunt 1e12 alone and stopped with both (also with rshunt 1e14, not with 1e11 or 1e13), a fragile step rather than a fault of the circuit. That testbench keeps chgtol 1e-14 in its own deck and reads 0.554 to 0.950 uA at the four corners. With `signoff/core.toml` after it the whole run would take about 112 minutes on this host, so `make test` runs the two configurations side by side.
+
+   Commit 50e31eb, which ran them side by side, again ran past CI's 7200 s. CI's log ended in the receiver configuration's planted faults, after every testbench row had been judged, where this host had reached the end of that configuration after 98 minutes for commit 767af08, so CI's host ran about 1.2 to 1.3 times slower. The bits testbench then sent one word per amplitude, 0x0A6B at 0.5 and 50 mV and 0xB0B9 at 5 mV, instead of both words at the range ends, which took two of five 86 us transients off every corner, and the mismatch runs took a 2 ns largest step instead of 1 ns. The clean-clone run of commit 265746d took 88 minutes. Regulation runs from 1 mV up then stopped at 20 us, rise runs at 28 us, and mismatch runs once their crossing had passed, each checked against that run's waveforms, and the clean-clone run of commit b550c48 took 76 minutes (4542 s). A larger largest step in the receiver runs was tried and not kept, because the figures moved with it (see doc/cpu_time.rst).
 
 Core layout
 -----------
