@@ -129,9 +129,10 @@ def bits(folder):
     decisions, errors = word_decisions(data, word)
     zeros = four_zeros(word)
 
-    # The last one ends at the first zero's edge
     stamps, amplitude, _ = output_levels(data)
     drift = attempt(lambda: measure.drift_db(stamps, amplitude, zeros[0] + EDGE, zeros[1]))
+
+    # The last one ends at the first zero's edge
     one_zero = attempt(lambda: float(measure.level_db(
         measure.whole_periods_before(stamps, amplitude, zeros[0]),
         measure.whole_periods_after(stamps, amplitude, zeros[0] + EDGE))))

@@ -84,10 +84,10 @@ The receiver's testbench runs summed to 33,400 s, and the `.ci/run` of commit b5
 What was done to cut it:
 
 - The bits testbench runs one 86 us transient per amplitude: 0x0A6B, which begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Before, 0.5 and 50 mV sent both words, each from its own supply ramp, so a corner took five transients instead of three. Every figure of a run is read from the word it sends.
-- The mismatch testbench's largest step is 2 ns, as in the receiver runs, instead of the 1 ns that its tstep gave. Sample 1 took 126 s against 239 s and read 1.1350 against 1.1204 dB (1.1162 dB with 0.5 ns).
+- The mismatch testbench's largest step is 2 ns, as in the receiver runs, instead of the 1 ns that its tstep gave. Sample 1 took 126 s against 239 s and read 1.1350 against 1.1204 dB (1.1162 dB with 0.5 ns), in copies of a `signoff sim` run folder of commit 50e31eb (peak detector extracted, LimGm from its schematic).
 - Regulation runs from 1 mV up stop at 20 us instead of 26 us, and rise runs at 28 us instead of 32 us. In the clean-clone run of commit 265746d every regulation run from 1 mV up moved by less than 0.0025 dB/us over 14 to 20 us against the 0.005 dB/us that the testbench accepts, and its level at 20 us differed from that at 26 us by at most 0.004 dB; at 0.5 mV and slow_hot the level still moved 0.0116 dB/us there, so runs below 1 mV keep 26 us. Every rise figure read the same at 28 us as at 32 us.
-- A mismatch run stops once LimGm's averaged current is 20 nA into attack, about three release currents past the crossing that it measures. Sample 1 stopped at 19.3 us of 26 us and read the same 1.1350 dB.
-- With chgtol 1e-13 the receiver runs' 2 ns largest step sets nearly every step: the regulation run at tt and 5 mV wrote 14,078 time points with reltol 1e-4 and with 1e-5, and 13,844 with 1e-3, so reltol no longer saves time. A larger step was not adopted, because the figures move with it. That run read 0.5377, 0.5405, 0.5815 and 0.6289 dB with 1, 2, 4 and 5 ns, and the rise run at fast_cold from 0.5 mV read an undershoot of 0.744, 0.861 and 1.232 dB with 1, 2 and 3 ns (3 ns saved 10% of its time), and stopped with a time step too small with 4 ns (copies of `signoff sim` run folders of commit 50e31eb, eight runs at a time).
+- A mismatch run stops once LimGm's averaged current is 20 nA into attack, about three release currents past the crossing that it measures. Sample 1 stopped at 19.3 us of 26 us and read the same 1.1350 dB (a copy of the same run folder), and `signoff sim` of the testbench gave the same 30 figures as the clean-clone run of commit 265746d.
+- With chgtol 1e-13 the receiver runs' 2 ns largest step sets nearly every step: the regulation run at tt and 5 mV wrote 14,078 time points with reltol 1e-4 and with 1e-5, and 13,844 with 1e-3, so reltol no longer saves time. A larger step was not adopted, because the figures move with it. That run read 0.5377, 0.5405, 0.5815 and 0.6289 dB with 1, 2, 4 and 5 ns, and the rise run at fast_cold from 0.5 mV read an undershoot of 0.744, 0.861 and 1.232 dB with 1, 2 and 3 ns (3 ns saved 10% of its time), and stopped with a time step too small with 4 ns (copies of `signoff sim` run folders of commit 50e31eb, peak detector and storage unit extracted, the other cells from their schematics, eight runs at a time).
 - The receiver's testbenches simulate the peak detector from Magic's extraction of its layout with parallel devices merged (``make extracted``: ``layout/extract.tcl`` and ``layout/extracted.py``). Magic writes one MOS instance for each finger and unit, 216 in the peak detector, and 8 shorted dummies; merged they are 71 instances with m = count, their junction areas and perimeters summed, with the same 1096 capacitors (2143.5 fF) as signoff's own extraction, which signoff matches against the schematic. A regulation run at tt and 5 mV (copies of a `signoff sim` run folder of commit 92b4360, both with chgtol 1e-13, run side by side) took 272 s against 386 s, with the same figure to 1e-7 dB and 15,162 against 15,163 time points. The nets that only capacitors touch get 1e15 ohm to ground as in signoff's extraction, and the receiver's testbenches run with rshunt 1e12, without which one operating point of the vst preset's bisection failed at slow_cold and 50 mV.
 - The truncation test's charge floor is reltol x chgtol. With reltol 1e-4 and the default chgtol of 1e-14 C it was 1e-18 C, ten times below SPICE's default; chgtol 1e-13 puts it back at 1e-17 C, while reltol stays 1e-4 for the Newton iterations and for every charge above 1e-13 C. In copies of the same run folder the regulation run at tt and 5 mV wrote 14,078 time points against 21,949 and read 0.5405 against 0.5465 dB. `signoff sim` runs of commit 92b4360 with and without it gave, for bits at slow_cold, zero drift 0.3846 against 0.3851 dB at 0.5 mV and 0.5608 against 0.5751 dB at 50 mV (2.5% of the figure, 1.4% of its 1 dB limit), one_zero 9.564 against 9.557 dB and the preamble level 1.564 dB in both, and for rise at fast_cold from 0.5 mV an undershoot of 0.861 against 0.859 dB. The zero drift at 50 mV moved by more than the 2% that reltol 1e-3 was judged by (below); chgtol was kept because it leaves the Newton tolerance, which sets how closely vpk is compared with vset, where it was. trtol 14, maxord 3, abstol 1e-11, chgtol 1e-12 and a 3 or 4 ns largest step on top of it saved at most another 17% of the Newton iterations (61,264 with chgtol 1e-13 alone) and were not adopted.
 - Parallel unit devices on identical nets are merged into one instance with m = count before simulation (``xschem/merge_parallel.py``). The kit scales its mismatch by 1/sqrt(m W L), so the statistics stay those of the units. This took the peak detector from 170 to 71 model instances and LimGm from 164 to 111, and halved the peakdet testbench's time.
