@@ -246,7 +246,7 @@ Leading zeros read as ones after power-up
 
    The first version of the sink passed its current while the supply ramped, because e lags the supply, so LimGm's clip flag was high while vst overshot past the segment. The receiver then woke 2.4 dB (fast_cold) and 1.0 dB (tt) under the clamp (startup testbench). Its off switch also leaked about 2 nA from vst at slow_hot, which cut the release current from 6.9 to 4.9 nA (limgm testbench), and a 1/4 um switch still leaked 0.9 nA. Gating the switch with vpk, which the power-up hold keeps at vss, and a pull-up under it outside the clip cured both, but the switch then closed at every clip of the used range, and the rise undershoot from 0.5 mV at fast_cold went from 0.79 to 1.05 dB (copies of that run with and without the switch, 0.88 dB with the switch but without the vpk gate). The flag is now held low by a sense of vpk (MHN, MHFV) while the hold lasts, and it rises only once the top pair gives current beyond its dead zone (MHX, MHW, MHW2), so the switch stays open through the clips of the used range. The undershoot there reads 0.86 dB, the idle gap 0.02 to 0.58 dB over the four corners, and the preamble from power-up ends 1.6 dB (slow_cold) and 1.8 dB (slow_hot) above the setpoint. Outside the clip a u0/5 pull-up (MHUA, MHUB) lifts the node under the switch, so the switch sees a negative gate-source voltage and the release reads 6.91 nA at slow_hot again.
 
-   With 0x0A6B as the only word at 0.5 and 50 mV, the zero drift is read across its leading zeros. At 50 mV they drift 1.73 dB at slow_cold and 1.32 dB at slow_hot, against 1 dB, where the zeros of 0xB0B9, 16 us after the preamble, drifted 0.56 dB at slow_cold (clean-clone run of commit b550c48, and a hand run of the earlier two-word testbench of commit 50e31eb, both with the peak detector and storage unit extracted and LimGm from its schematic). The preamble ends 1.57 and 1.79 dB above the setpoint at these corners, so the loop is still settling when the zeros start. Read period by period in that hand run at slow_cold, the zeros come out at -7.55 dB against 150 mV, rise to -6.40 dB within their first microsecond as LimGm leaves its attack, and then climb at the release rate to -5.81 dB. Most of the drift is therefore the end of the acquisition, not the release. The row is listed until the acquisition from power-up is complete within the preamble.
+   With 0x0A6B as the only word at 0.5 and 50 mV, the zero drift is read across its leading zeros. At 50 mV they drift 1.73 dB at slow_cold and 1.32 dB at slow_hot, against 1 dB, where the zeros of 0xB0B9, 16 us after the preamble, drifted 0.56 dB at slow_cold (clean-clone run of commit b550c48, and a hand run of the earlier two-word testbench of commit 50e31eb, both with the peak detector and storage unit extracted and LimGm from its schematic). The preamble ends 1.57 and 1.79 dB above the setpoint at these corners, so the loop is still settling when the zeros start. Read period by period in that hand run at slow_cold, the zeros come out at -7.55 dB against 150 mV, rise to -6.40 dB within their first microsecond, far faster than the release rate, and then climb at the release rate to -5.81 dB. Most of the drift is therefore the end of the acquisition, not the release (the loop nodes were not saved in that run). The row is listed until the acquisition from power-up is complete within the preamble.
 
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.
