@@ -210,5 +210,5 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
    * - 40
      - From power-up a 50 mV preamble ended 7.6 to 9.5 dB high at the slow corners, so leading zeros were lost.
      - blocks bits
-     - Top-region sink in LimGm, peak detector bias up within the ramp.
-     - ``bits`` with 0x0A6B, ``limgm_top_attack``
+     - Top-region sink in LimGm, peak detector bias up within the ramp, and an acquisition window after power-up in which an output 5 to 6 dB high adds one more I_att.
+     - ``bits`` with 0x0A6B (``preamble_level``, ``zero_drift``), ``limgm_top_attack``

@@ -237,7 +237,7 @@ Receiver
 --------
 
 Acquisition at 50 mV outlasting the preamble
-   At slow_cold and slow_hot the output still stands 5 to 9 dB above the setpoint at the end of the 20 us preamble at 50 mV, because vst must travel 150 to 240 mV at 7 to 13 mV/us, and the gain law's slope falls from about 400 dB/V in its middle to under 100 dB/V near the top, so the average attack over the whole shed is 2.5 to 3 dB/us against the 3.6 to 4.6 dB/us that LimGm gives at the loop's working positions. Three changes were made in turn: the cascode bias of LimGm's control generator no longer has a zero-current state (which had held slow_cold at the top clamp), the top clamp moved down to the knee of the law, and the power-up timer ends about 2 us after the bias starts. The bits still come out right at every corner, since the first zero comes 4 us after the preamble, but the preamble_level row is not met at the slow corners. A faster attack while the output is far above the setpoint (a second, clipped stage above LimGm's linear range) would be needed.
+   At slow_cold and slow_hot the output still stands 5 to 9 dB above the setpoint at the end of the 20 us preamble at 50 mV, because vst must travel 150 to 240 mV at 7 to 13 mV/us, and the gain law's slope falls from about 400 dB/V in its middle to under 100 dB/V near the top, so the average attack over the whole shed is 2.5 to 3 dB/us against the 3.6 to 4.6 dB/us that LimGm gives at the loop's working positions. Three changes were made in turn: the cascode bias of LimGm's control generator no longer has a zero-current state (which had held slow_cold at the top clamp), the top clamp moved down to the knee of the law, and the power-up timer ends about 2 us after the bias starts. The bits still come out right at every corner, since the first zero comes 4 us after the preamble, but the preamble_level row is not met at the slow corners. A faster attack while the output is far above the setpoint was needed (see Acquisition window).
 
 Leading zeros read as ones after power-up
    A word that begins with its four zeros (0x0A6B) lost them at slow_cold and slow_hot at 50 mV. The preamble ended 9.5 and 7.6 dB above the setpoint, so a zero at A/4 came out near 150 mV, LimGm attacked it as the signal and the detector sliced it as a one. The bits testbench sent only 0xB0B9, whose first zero comes 4 us after the preamble, when the attack has finished. At 0.5 and 50 mV it now sends 0x0A6B instead. Three causes were read from that word's run with the loop's nodes saved (a copy of the bits testbench through ``signoff sim`` at slow_cold and slow_hot, LimGm from its schematic, the peak detector and the storage unit extracted). The gain law flattens above vmid, so its last 3 to 7 dB took 4 to 7 us of the preamble at I_att. The peak detector's bias node ns, which gates about thirty 1/10 um units, was charged by one unit current and came up only 3 to 4 us after the ramp at slow_cold, and the power-up timer starts only then, so the hold ended at 5.1 us. The attack through the used range and the linear approach take the rest.
@@ -246,7 +246,17 @@ Leading zeros read as ones after power-up
 
    The first version of the sink passed its current while the supply ramped, because e lags the supply, so LimGm's clip flag was high while vst overshot past the segment. The receiver then woke 2.4 dB (fast_cold) and 1.0 dB (tt) under the clamp (startup testbench). Its off switch also leaked about 2 nA from vst at slow_hot, which cut the release current from 6.9 to 4.9 nA (limgm testbench), and a 1/4 um switch still leaked 0.9 nA. Gating the switch with vpk, which the power-up hold keeps at vss, and a pull-up under it outside the clip cured both, but the switch then closed at every clip of the used range, and the rise undershoot from 0.5 mV at fast_cold went from 0.79 to 1.05 dB (copies of that run with and without the switch, 0.88 dB with the switch but without the vpk gate). The flag is now held low by a sense of vpk (MHN, MHFV) while the hold lasts, and it rises only once the top pair gives current beyond its dead zone (MHX, MHW, MHW2), so the switch stays open through the clips of the used range. The undershoot there reads 0.86 dB, the idle gap 0.02 to 0.58 dB over the four corners, and the preamble from power-up ends 1.6 dB (slow_cold) and 1.8 dB (slow_hot) above the setpoint. Outside the clip a u0/5 pull-up (MHUA, MHUB) lifts the node under the switch, so the switch sees a negative gate-source voltage and the release reads 6.91 nA at slow_hot again.
 
-   With 0x0A6B as the only word at 0.5 and 50 mV, the zero drift is read across its leading zeros. At 50 mV they drift 1.73 dB at slow_cold and 1.32 dB at slow_hot, against 1 dB, where the zeros of 0xB0B9, 16 us after the preamble, drifted 0.56 dB at slow_cold (clean-clone run of commit b550c48, and a hand run of the earlier two-word testbench of commit 50e31eb, both with the peak detector and storage unit extracted and LimGm from its schematic). The preamble ends 1.57 and 1.79 dB above the setpoint at these corners, so the loop is still settling when the zeros start. Read period by period in that hand run at slow_cold, the zeros come out at -7.55 dB against 150 mV, rise to -6.40 dB within their first microsecond, far faster than the release rate, and then climb at the release rate to -5.81 dB. Most of the drift is therefore the end of the acquisition, not the release (the loop nodes were not saved in that run). The row is listed until the acquisition from power-up is complete within the preamble.
+   With 0x0A6B as the only word at 0.5 and 50 mV, the zero drift is read across its leading zeros. At 50 mV they drift 1.73 dB at slow_cold and 1.32 dB at slow_hot, against 1 dB, where the zeros of 0xB0B9, 16 us after the preamble, drifted 0.56 dB at slow_cold (clean-clone run of commit b550c48, and a hand run of the earlier two-word testbench of commit 50e31eb, both with the peak detector and storage unit extracted and LimGm from its schematic). The preamble ends 1.57 and 1.79 dB above the setpoint at these corners, so the loop is still settling when the zeros start. Read period by period in that hand run at slow_cold, the zeros come out at -7.55 dB against 150 mV, rise to -6.40 dB within their first microsecond, far faster than the release rate, and then climb at the release rate to -5.81 dB. Most of the drift is therefore the end of the acquisition, not the release (the loop nodes were not saved in that run).
+
+Acquisition window
+   A copy of that word's run with the loop's nodes saved, stopped at 40 us, showed where the preamble went at slow_cold. The hold ended at 3.3 us, the top-region sink worked from 3.5 to 6 us, and from 6 to 19.5 us vst fell 100 mV at I_att (7.4 mV/us) through about 50 dB of gain, while the CGA clipped the output at +11 dB until 16 us. The linear approach started only at 20 us. A second attack stage is therefore needed where the output is far above the setpoint, and it must not act in the rise testbench, whose undershoot at fast_cold (0.86 dB) is close to its 1 dB limit. Five versions were simulated as copies of the bits run and of the rise run from 0.5 mV at fast_cold, each with the stage added to LimGm's schematic.
+
+   #. A pair of 1 : 16 units compared vpk with vset, and its share above 4 u0 went into the top-region sink's dead-zone node. There it added to the top pair's share, its uncascoded tail gave 1.21 times its five units, and it sank 12 u0 from 75 mV above vset (DC sweep at slow_cold). The rise from 0.5 mV at slow_cold undershot 13.6 dB, and at fast_cold the regulation from +9 dB never settled. Giving the stage a dead zone and a diode of its own still left an undershoot of 13.2 dB.
+   #. A pair referenced to vdd, where the peak detector clips vpk (about 40 mV under the supply), with sixteen 4/1 um units on vpk, acquired at slow_cold and slow_hot by 14 us (preamble 0.61 and 0.50 dB, drift 0.57 and 0.54 dB), but the rise undershoot at fast_cold read 1.23 dB. It read the same with half the extra current, and 1.24 dB with the stage switched off. The 16 um2 of gate on vpk slows the held peak's fall, and with a 1 um2 device the undershoot read 0.886 dB.
+   #. The stage is now enabled only in a window after power-up, while a 1 pF capacitor charges from u0/5, so every testbench that starts from its operating point finds it off, and its vpk device is one 2/1 um unit against sixteen 4/1 um units on vset. With a 1 : 32 ratio the share starts 110 to 150 mV above vset (DC sweeps at the four corners), where the output stands 5 to 6 dB high. Adding twice I_att, the fast_cold output dipped to -4.2 dB at 6 us and the preamble ended at -0.18 dB.
+   #. Adding one more I_att, the preamble from power-up ends 0.61 dB (slow_cold), 0.58 dB (slow_hot), 0.47 dB (tt) and 0.32 dB (fast_cold) above the setpoint, the leading zeros of 0x0A6B drift 0.58, 0.60, 0.68 and 0.80 dB, and the rise undershoot at fast_cold reads 0.90 dB. This version was kept.
+
+   The window capacitor charges at 25 mV/us at slow_cold and 42 mV/us at fast_cold (hand runs of the startup testbench to 40 us), so the switch opens 20 to 30 us after power-up, when the word has begun. During the word the stage stays idle, because a one at the regulated level leaves vpk far under its threshold. The switch leaks about 50 nA at slow_hot, which adds 1.5% to the top-region attack there (limgm testbench, att_top_ratio 5.10 against 5.03), and the stage's tail adds 4 u0 to the supply current.
 
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.

@@ -1,6 +1,6 @@
 # Surga
 
-Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, so a strong preamble is acquired soon after power-up. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
+Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, and for the first 20 to 30 us after power-up an output more than 5 to 6 dB above the setpoint adds one more I_att, so a strong preamble is acquired well inside its 20 us. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
 
 ```
             ictl1            ictl2
@@ -60,7 +60,7 @@ The rows judged on the receiver model (fall_overshoot, fall_settle, yield, agc_s
 
 ## Layout
 
-The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only); the peak detector's netlist is Magic's extraction with its parallel fingers and units merged into one device each (`make extracted`), which signoff matches against the schematic. LimGm met every one of its rows from its extracted layout at commit 98317ff (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners), before its top-region sink was added; the layout with the sink passes DRC and LVS, but its rows have not been read from it since. The receiver still simulates LimGm from its schematic: Magic's extracted netlist of it made every receiver run 43% slower, and the merged extraction has not been tried on it (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
+The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only); the peak detector's netlist is Magic's extraction with its parallel fingers and units merged into one device each (`make extracted`), which signoff matches against the schematic. LimGm met every one of its rows from its extracted layout at commit 98317ff (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners), before its top-region sink and its acquisition window were added; the layout with them passes DRC and LVS, but its rows have not been read from it since. The receiver still simulates LimGm from its schematic: Magic's extracted netlist of it made every receiver run 43% slower, and the merged extraction has not been tried on it (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
 
 ![Core layout](doc/plots/core_layout.png)
 
