@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit b550c48 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.95 on average over the 4196 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 740 s, so the wall time is a little above the CPU time.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit f5118e0 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.96 on average over the 5115 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 914 s, so the wall time is a little above the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -14,72 +14,72 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - fast_cold (s)
    * - regulation
      - 6 of 20 us and 2 of 26 us
-     - 3101
-     - 2849
-     - 1743
-     - 2031
+     - 3442
+     - 3517
+     - 2500
+     - 2688
    * - bits
      - 3 of 86 us
-     - 2477
-     - 2620
-     - 2430
-     - 2721
+     - 2980
+     - 3109
+     - 2991
+     - 3349
    * - rise
      - 2 of 28 us
-     - 724
-     - 709
-     - 612
-     - 717
+     - 844
+     - 868
+     - 821
+     - 925
    * - release
      - 2 of 38 us
-     - 823
-     - 858
-     - 797
-     - 861
+     - 939
+     - 1004
+     - 913
+     - 1058
    * - startup
      - 1 of 22 us
-     - 140
-     - 146
-     - 136
-     - 141
+     - 168
+     - 166
+     - 161
+     - 168
    * - mismatch
      - 30 samples, each up to 26 us
      - 
-     - 2457
+     - 3103
      - 
      - 
    * - askdet
      - 1
-     - 307
-     - 295
-     - 297
-     - 308
+     - 329
+     - 332
+     - 328
+     - 345
    * - peakdet
      - 1
-     - 147
-     - 151
-     - 152
-     - 149
+     - 173
+     - 174
+     - 189
+     - 184
    * - limgm, limgm_carrier
      - 1 each
-     - 378
-     - 351
-     - 285
-     - 376
+     - 585
+     - 496
+     - 282
+     - 343
    * - comparator
      - 1
-     - 83
-     - 87
-     - 90
-     - 93
+     - 102
+     - 111
+     - 113
+     - 104
    * - vga, vga_stage, cga, bias, stability
      - 1 each
+     - 199
+     - 253
+     - 172
      - 188
-     - 189
-     - 169
-     - 189
 
-The receiver's testbench runs summed to 33,400 s, and the `.ci/run` of commit b550c48 took 4542 s (75.7 minutes) with set-up, layout and tests: `signoff/surga.toml` took 4461 s, with its planted faults (257 s) after the testbenches, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) 740 s beside it. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
+The receiver's testbench runs summed to 40,700 s, and the `.ci/run` of commit f5118e0 took 5621 s (93.7 minutes) with set-up, layout and tests: `signoff/surga.toml` took 5532 s, with its planted faults (409 s) after the testbenches, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) 914 s beside it. The same host ran the testbenches that hold no LimGm (askdet, peakdet, comparator) 7 to 28% slower than in the run of commit b550c48, which took 4542 s with 33,400 s of receiver testbench runs. The receiver's runs took 11 to 43% longer (regulation at slow_hot the most), and the share of LimGm's acquisition window, twelve more devices whose fold nodes carry nanoamperes, was not measured. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
 
 What was done to cut it:
 

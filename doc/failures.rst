@@ -256,6 +256,8 @@ Acquisition window
    #. The stage is now enabled only in a window after power-up, while a 1 pF capacitor charges from u0/5, so every testbench that starts from its operating point finds it off, and its vpk device is one 2/1 um unit against sixteen 4/1 um units on vset. With a 1 : 32 ratio the share starts 110 to 150 mV above vset (DC sweeps at the four corners), where the output stands 5 to 6 dB high. Adding twice I_att, the fast_cold output dipped to -4.2 dB at 6 us and the preamble ended at -0.18 dB.
    #. Adding one more I_att, the preamble from power-up ends 0.61 dB (slow_cold), 0.58 dB (slow_hot), 0.47 dB (tt) and 0.32 dB (fast_cold) above the setpoint, the leading zeros of 0x0A6B drift 0.58, 0.60, 0.68 and 0.80 dB, and the rise undershoot at fast_cold reads 0.90 dB. This version was kept.
 
+   In the clean-clone ``.ci/run`` of commit f5118e0 the preamble from power-up ends 0.32 to 0.76 dB above the setpoint and the zero drift reads 0.35 to 0.80 dB over the four corners at 0.5 and 50 mV, with no bit errors, and the rise undershoot reads 0.90 dB at fast_cold from 0.5 mV.
+
    The window capacitor charges at 25 mV/us at slow_cold and 42 mV/us at fast_cold (hand runs of the startup testbench to 40 us), so the switch opens 20 to 30 us after power-up, when the word has begun. During the word the stage stays idle, because a one at the regulated level leaves vpk far under its threshold. The switch leaks about 50 nA at slow_hot, which adds 1.5% to the top-region attack there (limgm testbench, att_top_ratio 5.10 against 5.03), and the stage's tail adds 4 u0 to the supply current.
 
 Approach near the setpoint

@@ -20,7 +20,7 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit b550c48 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
+The figures below come from one whole `.ci/run` on a clean clone of commit f5118e0 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp, so only they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
@@ -28,20 +28,20 @@ The figures below come from one whole `.ci/run` on a clean clone of commit b550c
 | low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0158 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
 | bits | bits, 0.5 and 50 mV | 0 errors in 0x0A6B from power-up | 0 | yes |
-| zero_drift | bits, 0.5 and 50 mV | 1.73 dB at slow_cold and 1.32 dB at slow_hot, 50 mV, across the leading zeros of 0x0A6B (0.35 to 0.80 dB elsewhere) | at most 1 dB | no |
+| zero_drift | bits, 0.5 and 50 mV | 0.80 dB at fast_cold, 50 mV, across the leading zeros of 0x0A6B (0.35 to 0.80 dB) | at most 1 dB | yes |
 | power, power_low | bits; startup for no input | 0.73 mW at tt over the data word; 0.90 mW with no input (vst at the top clamp, startup run at tt, supply current over 13 to 16 us with the 10 uA into ibias) | at most 1.2 mW (0.8 mW) | power yes; power_low yes over the data word, not with no input |
 | rise_settle | rise | 9.0 us at slow_hot, 0.5 mV | at most 30 us | yes |
-| rise_undershoot | rise | 0.86 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
-| attack | rise | 2.82 dB/us at slow_cold | at least 1 dB/us | yes |
-| release | release, from 5 and 50 mV | 0.0340 to 0.0600 dB/us | 0.032 to 0.0625 dB/us | yes |
-| mismatch | mismatch, 30 samples at slow_cold | 1.49 dB, 10 of 30 outside (0.0003 to 1.49 dB) | at most 1 dB | no |
-| startup, idle_gain (own) | startup | supply current and CGA replica settled 4.33 us after a 1 us ramp (no signal); idle gap 0.58 dB, both at slow_cold | at most 5 us, within 1 dB | yes |
+| rise_undershoot | rise | 0.90 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
+| attack | rise | 2.83 dB/us at slow_cold | at least 1 dB/us | yes |
+| release | release, from 5 and 50 mV | 0.0338 to 0.0600 dB/us | 0.032 to 0.0625 dB/us | yes |
+| mismatch | mismatch, 30 samples at slow_cold | 1.49 dB, 10 of 30 outside (0.0010 to 1.49 dB) | at most 1 dB | no |
+| startup, idle_gain (own) | startup | supply current and CGA replica settled 4.29 us after a 1 us ramp (no signal); idle gap 0.46 dB, both at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
 | peakdet_stability, cga_stability | stability | 48.7 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
 | peak_error (own) | peakdet | -4.38% at slow_cold (-0.18% at fast_cold) | within 3% | no |
-| peak_ringing, hold_time_constant (own) | peakdet | 0.06% at fast_cold, 0.93 us at slow_hot | at most 1%, at most 1 us | yes |
-| one_zero_ratio (own) | bits, 50 mV | 9.05 dB at slow_cold (10.1 to 10.8 dB at the other corners), preamble to the first zero of 0x0A6B | 11 to 13 dB | no |
-| preamble_level (own) | bits | +1.79 dB at slow_hot and +1.57 dB at slow_cold, 50 mV; +0.84 dB at slow_cold, 5 mV | within 1 dB | no |
+| peak_ringing, hold_time_constant (own) | peakdet | 0.06% at fast_cold, 0.94 us at slow_hot | at most 1%, at most 1 us | yes |
+| one_zero_ratio (own) | bits, 50 mV | 9.55 dB at slow_cold (10.1 to 11.0 dB at the other corners), preamble to the first zero of 0x0A6B | 11 to 13 dB | no |
+| preamble_level (own) | bits | +0.76 dB at slow_cold, 0.5 mV (+0.32 to +0.76 dB; +0.32 to +0.62 dB at 50 mV) | within 1 dB | yes |
 | limgm_attack (own) | limgm | 3.58 to 5.68 dB/us | 3.5 to 6 dB/us | yes |
 | limgm_top_attack (own) | limgm | 3.55 times I_att at slow_cold (up to 5.61) | at least 3 | yes |
 | limgm_release (own) | limgm | 0.0349 to 0.0561 dB/us | 0.032 to 0.0625 dB/us | yes |
@@ -66,7 +66,7 @@ The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 33,400 CPU seconds, and a clean-clone `.ci/run` of commit b550c48 took 76 minutes on 8 cores, with `signoff/core.toml` (740 s, mostly serial steps) run beside the receiver's configuration. The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 40,700 CPU seconds, and a clean-clone `.ci/run` of commit f5118e0 took 94 minutes on 8 cores, with `signoff/core.toml` (914 s, mostly serial steps) run beside the receiver's configuration. The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
 
 ## Getting started
 
