@@ -249,16 +249,16 @@ Leading zeros read as ones after power-up
    With 0x0A6B as the only word at 0.5 and 50 mV, the zero drift is read across its leading zeros. At 50 mV they drift 1.73 dB at slow_cold and 1.32 dB at slow_hot, against 1 dB, where the zeros of 0xB0B9, 16 us after the preamble, drifted 0.56 dB at slow_cold (clean-clone run of commit b550c48, and a hand run of the earlier two-word testbench of commit 50e31eb, both with the peak detector and storage unit extracted and LimGm from its schematic). The preamble ends 1.57 and 1.79 dB above the setpoint at these corners, so the loop is still settling when the zeros start. Read period by period in that hand run at slow_cold, the zeros come out at -7.55 dB against 150 mV, rise to -6.40 dB within their first microsecond, far faster than the release rate, and then climb at the release rate to -5.81 dB. Most of the drift is therefore the end of the acquisition, not the release (the loop nodes were not saved in that run).
 
 Acquisition window
-   A copy of that word's run with the loop's nodes saved, stopped at 40 us, showed where the preamble went at slow_cold. The hold ended at 3.3 us, the top-region sink worked from 3.5 to 6 us, and from 6 to 19.5 us vst fell 100 mV at I_att (7.4 mV/us) through about 50 dB of gain, while the CGA clipped the output at +11 dB until 16 us. The linear approach started only at 20 us. A second attack stage is therefore needed where the output is far above the setpoint, and it must not act in the rise testbench, whose undershoot at fast_cold (0.86 dB) is close to its 1 dB limit. The versions below were simulated as copies of the bits run and of the rise run from 0.5 mV at fast_cold, each with the stage added to LimGm's schematic.
+   A copy of that word's run with the loop's nodes saved, stopped at 40 us, showed where the preamble went at slow_cold. The hold ended at 3.3 us, the top-region sink worked from 3.5 to 6 us, and from 6 to 19.5 us vst fell 100 mV at I_att (7.4 mV/us) through about 50 dB of gain, while the CGA clipped the output at +11 dB until 16 us. The linear approach started only at 20 us. A second attack stage is therefore needed where the output is far above the setpoint, and it must not act in the rise testbench, whose undershoot at fast_cold (0.86 dB) is close to its 1 dB limit. The versions below were simulated as copies of ``signoff sim`` run folders of commit c1431bf (the bits run, stopped at 40 us, and the rise run from 0.5 mV at fast_cold), with the peak detector and storage unit extracted and the stage added to LimGm's schematic; the DC sweeps ran LimGm's schematic alone.
 
    #. A pair of 1 : 16 units compared vpk with vset, and its share above 4 u0 went into the top-region sink's dead-zone node. There it added to the top pair's share, its uncascoded tail gave 1.21 times its five units, and it sank 12 u0 from 75 mV above vset (DC sweep at slow_cold). The rise from 0.5 mV at slow_cold undershot 13.6 dB, and at fast_cold the regulation from +9 dB never settled. Giving the stage a dead zone and a diode of its own still left an undershoot of 13.2 dB.
    #. A pair referenced to vdd, where the peak detector clips vpk (about 40 mV under the supply), with sixteen 4/1 um units on vpk, acquired at slow_cold and slow_hot by 14 us (preamble 0.61 and 0.50 dB, drift 0.57 and 0.54 dB), but the rise undershoot at fast_cold read 1.23 dB. It read the same with half the extra current, and 1.24 dB with the stage switched off. The 16 um2 of gate on vpk slows the held peak's fall, and with a 1 um2 device the undershoot read 0.886 dB.
-   #. The stage is now enabled only in a window after power-up, while a 1 pF capacitor charges from u0/5, so every testbench that starts from its operating point finds it off, and its vpk device is one 2/1 um unit against sixteen 4/1 um units on vset. With a 1 : 32 ratio the share starts 110 to 150 mV above vset (DC sweeps at the four corners), where the output stands 5 to 6 dB high. Adding twice I_att, the fast_cold output dipped to -4.2 dB at 6 us and the preamble ended at -0.18 dB.
-   #. Adding one more I_att, the preamble from power-up ends 0.61 dB (slow_cold), 0.58 dB (slow_hot), 0.47 dB (tt) and 0.32 dB (fast_cold) above the setpoint, the leading zeros of 0x0A6B drift 0.58, 0.60, 0.68 and 0.80 dB, and the rise undershoot at fast_cold reads 0.90 dB. This version was kept.
+   #. The stage is now enabled only in a window after power-up, while a 1 pF capacitor charges from u0/5, so every testbench that starts from its operating point finds it off, and its vpk device is one 2/1 um unit against sixteen 4/1 um units on vset. With a 1 : 32 ratio the share starts 110 to 150 mV above vset (DC sweeps at the four corners), where the output stands 5 to 6 dB high. Adding twice I_att, the fast_cold output dipped to -7.1 dB at 6.4 us, then climbed at about the release rate, and the preamble ended at -0.18 dB.
+   #. Adding one more I_att, the preamble from power-up ends 0.61 dB (slow_cold), 0.58 dB (slow_hot), 0.47 dB (tt) and 0.32 dB (fast_cold) above the setpoint, the leading zeros of 0x0A6B drift 0.58, 0.60, 0.68 and 0.80 dB, and the rise undershoot at fast_cold reads 0.90 dB. At fast_cold the output still dips to -3.2 dB at 7.9 us, but it stands above the setpoint again 0.6 us later, far faster than the release, which we read as the step that the stage's current leaves across Rz (vst was not saved in that run). This version was kept.
 
    In the clean-clone ``.ci/run`` of commit f5118e0 the preamble from power-up ends 0.32 to 0.76 dB above the setpoint and the zero drift reads 0.35 to 0.80 dB over the four corners at 0.5 and 50 mV, with no bit errors, and the rise undershoot reads 0.90 dB at fast_cold from 0.5 mV.
 
-   The window capacitor charges at 25 mV/us at slow_cold and 42 mV/us at fast_cold (hand runs of the startup testbench to 40 us), so the switch opens 20 to 30 us after power-up, when the word has begun. During the word the stage stays idle, because a one at the regulated level leaves vpk far under its threshold. With the window closed the stage still adds about 50 nA, 1.5%, to the top-region attack at slow_hot (limgm testbench, att_top_ratio 5.10 against 5.03), which we take for leakage of its switch at 105 C (not probed), and its tail adds 4 u0 to the supply current.
+   The window capacitor charges at 25 mV/us at slow_cold and 42 mV/us at fast_cold (copies of ``signoff sim`` startup run folders of the kept version, peak detector and storage unit extracted, run to 40 us), so the switch turns off 20 to 30 us after power-up, when the word has begun. During the word the stage stays idle, because a one at the regulated level leaves vpk far under its threshold. With the window closed the stage still adds about 50 nA, 1.5%, to the top-region attack at slow_hot (limgm testbench, att_top_ratio 5.10 against 5.03), which we take for leakage of its switch at 105 C (not probed), and its tail adds 4 u0 to the supply current.
 
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.
