@@ -75,12 +75,19 @@ def output_levels(data):
     return stamps, amplitude, measure.level_db(np.maximum(amplitude, 1e-6))
 
 
-def regulation_stop(amplitude):
-    return LOW_INPUT_STOP if amplitude < LOW_INPUT_MV else STOP["regulation"]
+def regulation_stop(amplitude, stop_us=None):
+    """End of a regulation run: the amplitude's length, or a longer one that the row sets as stop_us."""
+    shortest = LOW_INPUT_STOP if amplitude < LOW_INPUT_MV else STOP["regulation"]
+    if stop_us is None:
+        return shortest
+    if stop_us * 1e-6 < shortest * (1 - 1e-6):
+        raise MeasureError(f"a run of {stop_us:g} us is shorter than the {shortest * 1e6:g} us that {amplitude:g} mV needs")
+    return stop_us * 1e-6
 
 
 def regulation(folder):
-    stop_time = regulation_stop(run_setting("SIGNOFF_AMP_MV"))
+    stop_us = run_setting("SIGNOFF_STOP_US") if "SIGNOFF_STOP_US" in os.environ else None
+    stop_time = regulation_stop(run_setting("SIGNOFF_AMP_MV"), stop_us)
     data = measure.read_wrdata(folder / "regulation.dat", ["v(outp)", "v(outn)"], end=stop_time)
     stamps, amplitude, level = output_levels(data)
     stop = stamps[-1]

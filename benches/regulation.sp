@@ -2,7 +2,10 @@
 .include benches/fixture.spice
 .param amp_mv = 5
 .param preset_mv = {amp_mv}
+* a row may ask for a longer run than its amplitude needs, where the last approach is slower
+.param stop_us = 0
 .csparam amplitude = {amp_mv}
+.csparam stopus = {stop_us}
 .include benches/preset.spice
 
 vsup vdd 0 {vdd}
@@ -16,10 +19,15 @@ option numdgt=7
 save v(outp) v(outn)
 
 * Below 1 mV the last approach to the setpoint is slowest
-if amplitude < 1
-  tran 2n 26u 0 2n
+if stopus > 0
+  let tstop = stopus * 1e-6
+  tran 2n $&tstop 0 2n
 else
-  tran 2n 20u 0 2n
+  if amplitude < 1
+    tran 2n 26u 0 2n
+  else
+    tran 2n 20u 0 2n
+  end
 end
 wrdata regulation.dat v(outp) v(outn)
 .endc

@@ -1,7 +1,7 @@
 Design review of the receiver plan
 ==================================
 
-The plan was reviewed before circuit work by reviewers who had not written it, working concrete cases through it. A second reading of the plan added cases 10 to 13, the review of the first cut added cases 14 to 39, and a later receiver run case 40. Each row gives the failing case, its severity, the fix now in the design, and the bench or run that covers it. Rows marked *corners* are covered only once the slow and fast corners close. Rows marked *model* wait for the receiver model, which is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before circuit work by reviewers who had not written it, working concrete cases through it. A second reading of the plan added cases 10 to 13, the review of the first cut added cases 14 to 39, a later receiver run case 40, and runs at ff, 105 C case 41. Each row gives the failing case, its severity, the fix now in the design, and the bench or run that covers it. Rows marked *corners* are covered only once the slow and fast corners close. Rows marked *model* wait for the receiver model, which is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - blocks bits
      - Top-region sink in LimGm, peak detector bias up within the ramp, and an acquisition window after power-up in which an output 5 to 6 dB high adds one more I_att.
      - ``bits`` with 0x0A6B (``preamble_level``, ``zero_drift``), ``limgm_top_attack``
+   * - 41
+     - At ff, 105 C leakage on topo and from MNO exceeded I_rel, so LimGm had no release.
+     - blocks regulation
+     - MHV gated by the clip flag, pull-up on topq, and an off device pulling cr below sn.
+     - ``limgm_release_hot``, ``regulation_hot``

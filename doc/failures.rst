@@ -179,6 +179,15 @@ Fold mirror cascode at the release current
 
    MNMC is now a regulated cascode. A booster (MNBS, loaded by MPBS at u0) holds nm 6 to 13 mV under na, so the mirror's output conductance stays near 15 nS with only 2 UT across MNMC, and MND and MNM are twice as wide, which lowers na by 35 mV. A DC sweep of LimGm alone now reads 8.4, 9.8, 9.1 and 9.3 uS at the crossing at slow_hot, tt, slow_cold and fast_cold, and the crossing moves 0.6 mV between the corners. During a release the booster runs its output to vdd, and with the first 16/1 um MNMC it took 1.3 us to come back once vpk rose 10 mV above vset. MNMC is now 8/0.5 um, which brings that back to 0.46 us at slow_hot and slow_cold for vpk 10 mV above vset, and to 0.8 us at tt and fast_cold for 5 mV above it, against 0.3 to 0.55 us without the booster.
 
+No release with fast transistors at 105 C
+   At ff, 105 C LimGm took current from vst where it should give I_rel: -3.37 nA at 1.08 V and -0.72 nA at 1.32 V, against +6.21 nA at tt (operating point of LimGm alone as in the limgm testbench, vst at 0.45 V, vpk 100 mV under vset, trim code 100, commit 28fbe32). From the operating point the receiver then stayed near its minimum gain, 47 dB under the setpoint at 0.5 mV (``signoff sim`` of the regulation testbench at fast_cold's sections, 105 C and 1.08 V). The top-region sink's switch MHS stood on topq, which its pull-up (MHUA, MHUB, 66 nA there) was to lift, but at 105 C the idle sinks on topo leaked more than that: the six MHO units, their gate 5 mV above vss, 52 nA, and the three MDS units of the acquisition window 24 nA. topq then sat at 42 mV, and MHS, with its gate at vss, leaked 9.1 nA from vst. The locked corners have no hot corner with fast transistors, and the crossings were last run before the sink was added, so no testbench saw it. The rows limgm_release_hot and regulation_hot now run at ff, 105 C, 1.08 and 1.32 V.
+
+   MHV, the device between topo and topq, now takes its gate from the clip flag instead of vdd, and the pull-up moved from topo to topq. Outside the clip the pull-up has to beat only MHV's leakage (33 nA at ff, 105 C, 1.08 V), topq stands at 1.04 V, and MHS's gate is vst below its source, so it leaks 0.1 pA. The net release current at ff, 105 C, 1.08 V became +5.70 nA, and the limgm testbench read 6.11 nA and 0.0319 dB/us, still under the 0.032 dB/us window, because the attack sink's output MNO, its gate at the raised source, leaked 5.6 nA of the 11.4 nA that MRL gives.
+
+   Three ways of stopping MNO's leakage were simulated, each in LimGm's schematic at the operating point above and the limgm testbench where named. (1) RSN three times longer, which raises sn from 40 to 120 mV: 10.5 nA of release, but the attack clip at slow_hot fell from 708 to 502 nA and att_top_ratio from 5.08 to 1.03 (limgm testbench; c must then stand 80 mV higher for the same current, and why the clip fell was not probed). Not kept. (2) A 1/8 um sink from nt on cr pulled cr to 16 mV and gave 8.2 nA, but it sinks a u0 copy whenever cr is up, so at the loop's equilibrium, where the rectifier carries only I_rel, c would have to give that current as well at every corner (reasoned, not run in the loop). Not kept. (3) An off device on cr, gate and source on vss, whose own leakage pulls cr below sn only where leakage matters: 0.5/2, 2/2, 4/2 and 8/2 um gave 6.4, 7.2, 7.9 and 8.4 nA at ff, 105 C, 1.08 V, and 1/1 and 2/1 um 6.8 and 7.4 nA. With such a device the rise undershoot from 0.5 mV at fast_cold reads 0.909 dB (4/2 um) and 0.908 dB (2/1 um), against 0.900 dB in a copy of the 4/2 um run's folder without it and at commit 28fbe32 (``signoff sim`` runs); why it moves by 0.008 dB at -40 C, where it passes 0.015 nA, was not probed. The 2/1 um device was kept (MNJ): at tt it passes 0.14 nA, and at ff, 105 C, 1.08 V MNO still leaks 3.9 nA at -13 mV VGS.
+
+   The limgm testbench now reads a release of 7.58 nA and 0.0396 dB/us at ff, 105 C, 1.08 V and 8.56 nA and 0.0452 dB/us at 1.32 V, and every limgm row at the four corners still holds: the release rose by 1.5% at slow_hot (0.0349 to 0.0354 dB/us) and 0.2% at tt, the clamp leakage, a share of I_rel, fell by up to 4%, and att_top_ratio at slow_hot fell by 0.4%; nothing else moved by 0.1%. At ff, 105 C and 1.08 V the regulation testbench's 26 us run at 0.5 mV and 20 us run at 50 mV ended with the level still falling by 0.0067 and 0.0064 dB/us, more than the 0.005 dB/us it accepts, as the output crept down toward about 0.3 dB above the setpoint, so regulation_hot runs for 40 us. There it reads 0.32 and 0.26 dB at 0.5 and 50 mV (1.08 V) and 0.23 and 0.19 dB (1.32 V), with the level still moving by about 0.004 dB/us at 1.08 V. The rise undershoot from 0.5 mV at fast_cold reads 0.908 dB. All of these are ``signoff sim`` runs with LimGm from its schematic and the peak detector and storage unit extracted.
+
 ASK detector and comparator
 ---------------------------
 

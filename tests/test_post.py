@@ -82,6 +82,52 @@ def test_regulation_below_1_mv_refuses_the_short_run(tmp_path, monkeypatch):
         post.regulation(tmp_path)
 
 
+def slow_approach(final_db, tail_db=2.0, tau_us=8.0):
+    """Attack from 8 dB above final_db, then a tail of tail_db that decays with tau_us."""
+    def amplitude(t):
+        level = final_db + tail_db * np.exp(-t / (tau_us * 1e-6)) + np.maximum(6.0 - 4.0 * t / 1e-6, 0.0)
+        return 0.150 * 10 ** (level / 20)
+    return amplitude
+
+
+def test_regulation_longer_run_reads_a_slow_tail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
+    monkeypatch.delenv("SIGNOFF_STOP_US", raising=False)
+    write_output(tmp_path, "regulation.dat", slow_approach(0.4), post.LOW_INPUT_STOP)
+    with pytest.raises(MeasureError, match="still moving"):
+        post.regulation(tmp_path)
+    monkeypatch.setenv("SIGNOFF_STOP_US", "40")
+    assert post.regulation_stop(0.5, 40.0) == pytest.approx(40e-6)
+    write_output(tmp_path, "regulation.dat", slow_approach(0.4), 40e-6)
+    assert post.regulation(tmp_path)["level_db"] == pytest.approx(0.4, abs=0.05)
+    write_output(tmp_path, "regulation.dat", slow_approach(-0.4), 40e-6)
+    assert post.regulation(tmp_path)["level_db"] == pytest.approx(-0.4, abs=0.05)
+
+
+def test_regulation_longer_run_needs_its_whole_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
+    monkeypatch.setenv("SIGNOFF_STOP_US", "40")
+    write_output(tmp_path, "regulation.dat", slow_approach(0.4), post.LOW_INPUT_STOP)
+    with pytest.raises(MeasureError, match="record ends"):
+        post.regulation(tmp_path)
+
+
+def test_regulation_refuses_a_run_shorter_than_its_amplitude_needs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
+    monkeypatch.setenv("SIGNOFF_STOP_US", "20")
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), 20e-6)
+    with pytest.raises(MeasureError, match="shorter"):
+        post.regulation(tmp_path)
+
+
+def test_regulation_refuses_a_garbled_run_length(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
+    monkeypatch.setenv("SIGNOFF_STOP_US", "forty")
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), 40e-6)
+    with pytest.raises(MeasureError, match="SIGNOFF_STOP_US"):
+        post.regulation(tmp_path)
+
+
 def test_regulation_needs_the_amplitude(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_AMP_MV", raising=False)
     write_output(tmp_path, "regulation.dat", acquisition(0.5), post.LOW_INPUT_STOP)
