@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit f5118e0 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.96 on average over the 5115 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 914 s, so the wall time is a little above the CPU time.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit 7410e09 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.96 on average over the 2825 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 552 s, so the wall time is a little above the CPU time. The runs at ff, 105 C (fast_cold's sections at 105 C, 1.08 and 1.32 V) stand in rows of their own.
 
 .. list-table::
    :header-rows: 1
@@ -14,72 +14,84 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - fast_cold (s)
    * - regulation
      - 6 of 20 us and 2 of 26 us
-     - 3442
-     - 3517
-     - 2500
-     - 2688
+     - 1955
+     - 1929
+     - 1318
+     - 1403
    * - bits
      - 3 of 86 us
-     - 2980
-     - 3109
-     - 2991
-     - 3349
+     - 1533
+     - 1606
+     - 1521
+     - 1773
    * - rise
      - 2 of 28 us
-     - 844
-     - 868
-     - 821
-     - 925
+     - 405
+     - 419
+     - 420
+     - 509
    * - release
      - 2 of 38 us
-     - 939
-     - 1004
-     - 913
-     - 1058
+     - 532
+     - 545
+     - 496
+     - 517
    * - startup
      - 1 of 22 us
-     - 168
-     - 166
-     - 161
-     - 168
+     - 95
+     - 98
+     - 94
+     - 96
    * - mismatch
      - 30 samples, each up to 26 us
      - 
-     - 3103
+     - 1396
      - 
      - 
    * - askdet
      - 1
-     - 329
-     - 332
-     - 328
-     - 345
+     - 157
+     - 156
+     - 160
+     - 158
    * - peakdet
      - 1
-     - 173
-     - 174
-     - 189
-     - 184
+     - 101
+     - 100
+     - 104
+     - 107
    * - limgm, limgm_carrier
      - 1 each
-     - 585
-     - 496
-     - 282
-     - 343
+     - 324
+     - 273
+     - 147
+     - 203
    * - comparator
      - 1
-     - 102
-     - 111
-     - 113
-     - 104
+     - 46
+     - 53
+     - 51
+     - 53
    * - vga, vga_stage, cga, bias, stability
      - 1 each
-     - 199
-     - 253
-     - 172
-     - 188
+     - 104
+     - 114
+     - 78
+     - 95
+   * - regulation at ff, 105 C
+     - 4 of 40 us
+     - 
+     - 
+     - 
+     - 988 (at fast_cold's sections)
+   * - limgm at ff, 105 C
+     - 2
+     - 
+     - 
+     - 
+     - 253 (at fast_cold's sections)
 
-The receiver's testbench runs summed to 40,700 s, and the `.ci/run` of commit f5118e0 took 5621 s (93.7 minutes) with set-up, layout and tests: `signoff/surga.toml` took 5532 s, with its planted faults (409 s) after the testbenches, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) 914 s beside it. The same host ran the testbenches that hold no LimGm (askdet, peakdet, comparator) 7 to 28% slower than in the run of commit b550c48, which took 4542 s with 33,400 s of receiver testbench runs. The receiver's runs took 11 to 43% longer (regulation at slow_hot the most), and the share of LimGm's acquisition window, twelve more devices whose fold nodes carry nanoamperes, was not measured. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
+The receiver's testbench runs summed to 22,500 s, and the `.ci/run` of commit 7410e09 took 3061 s (51 minutes) with set-up, layout and tests: `signoff/surga.toml` took 3015 s, with its planted faults (190 s) after the testbenches, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) 552 s beside it. On that day the host ran the testbenches that hold no LimGm (askdet, peakdet, comparator) 1.7 to 2.2 times faster than in the run of commit f5118e0, which took 5621 s with 40,700 s of receiver testbench runs, so the two runs say little about each other's testbenches; the rows at ff, 105 C add 1240 s of runs, 5.5% of the receiver's. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
 
 What was done to cut it:
 

@@ -186,7 +186,7 @@ No release with fast transistors at 105 C
 
    Three ways of stopping MNO's leakage were simulated, each in LimGm's schematic at the operating point above and the limgm testbench where named. (1) RSN three times longer, which raises sn from 40 to 120 mV: 10.5 nA of release, but the attack clip at slow_hot fell from 708 to 502 nA and att_top_ratio from 5.08 to 1.03 (limgm testbench; c must then stand 80 mV higher for the same current, and why the clip fell was not probed). Not kept. (2) A 1/8 um sink from nt on cr pulled cr to 16 mV and gave 8.2 nA, but it sinks a u0 copy whenever cr is up, so at the loop's equilibrium, where the rectifier carries only I_rel, c would have to give that current as well at every corner (reasoned, not run in the loop). Not kept. (3) An off device on cr, gate and source on vss, whose own leakage pulls cr below sn only where leakage matters: 0.5/2, 2/2, 4/2 and 8/2 um gave 6.4, 7.2, 7.9 and 8.4 nA at ff, 105 C, 1.08 V, and 1/1 and 2/1 um 6.8 and 7.4 nA. With such a device the rise undershoot from 0.5 mV at fast_cold reads 0.909 dB (4/2 um) and 0.908 dB (2/1 um), against 0.900 dB in a copy of the 4/2 um run's folder without it and at commit 28fbe32 (``signoff sim`` runs); why it moves by 0.008 dB at -40 C, where it passes 0.015 nA, was not probed. The 2/1 um device was kept (MNJ): at tt it passes 0.14 nA, and at ff, 105 C, 1.08 V MNO still leaks 3.9 nA at -13 mV VGS.
 
-   The limgm testbench now reads a release of 7.58 nA and 0.0396 dB/us at ff, 105 C, 1.08 V and 8.56 nA and 0.0452 dB/us at 1.32 V, and every limgm row at the four corners still holds: the release rose by 1.5% at slow_hot (0.0349 to 0.0354 dB/us) and 0.2% at tt, the clamp leakage, a share of I_rel, fell by up to 4%, and att_top_ratio at slow_hot fell by 0.4%; nothing else moved by 0.1%. At ff, 105 C and 1.08 V the regulation testbench's 26 us run at 0.5 mV and 20 us run at 50 mV ended with the level still falling by 0.0067 and 0.0064 dB/us, more than the 0.005 dB/us it accepts, as the output crept down toward about 0.3 dB above the setpoint, so regulation_hot runs for 40 us. There it reads 0.32 and 0.26 dB at 0.5 and 50 mV (1.08 V) and 0.23 and 0.19 dB (1.32 V), with the level still moving by about 0.004 dB/us at 1.08 V. The rise undershoot from 0.5 mV at fast_cold reads 0.908 dB. All of these are ``signoff sim`` runs with LimGm from its schematic and the peak detector and storage unit extracted.
+   The limgm testbench now reads a release of 7.58 nA and 0.0396 dB/us at ff, 105 C, 1.08 V and 8.56 nA and 0.0452 dB/us at 1.32 V, and every limgm row at the four corners still holds: the release rose by 1.5% at slow_hot (0.0349 to 0.0354 dB/us) and 0.2% at tt, the clamp leakage, a share of I_rel, fell by up to 4%, and att_top_ratio at slow_hot fell by 0.4%; nothing else moved by 0.1%. At ff, 105 C and 1.08 V the regulation testbench's 26 us run at 0.5 mV and 20 us run at 50 mV ended with the level still falling by 0.0067 and 0.0064 dB/us, more than the 0.005 dB/us it accepts, as the output crept down toward about 0.3 dB above the setpoint, so regulation_hot runs for 40 us. There it reads 0.32 and 0.26 dB at 0.5 and 50 mV (1.08 V) and 0.23 and 0.19 dB (1.32 V), with the level still moving by about 0.004 dB/us at 1.08 V. The rise undershoot from 0.5 mV at fast_cold reads 0.908 dB. All of these are ``signoff sim`` runs with LimGm from its schematic and the peak detector and storage unit extracted. In the clean-clone ``.ci/run`` of commit 7410e09 limgm_release_hot reads 0.0396 and 0.0452 dB/us and regulation_hot 0.19 to 0.32 dB, and every row that held at the four corners still holds (rise undershoot 0.909 dB at fast_cold, release 0.0344 to 0.0600 dB/us).
 
 ASK detector and comparator
 ---------------------------

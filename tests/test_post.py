@@ -104,27 +104,16 @@ def test_regulation_longer_run_reads_a_slow_tail(tmp_path, monkeypatch):
     assert post.regulation(tmp_path)["level_db"] == pytest.approx(-0.4, abs=0.05)
 
 
-def test_regulation_longer_run_needs_its_whole_record(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
-    monkeypatch.setenv("SIGNOFF_STOP_US", "40")
-    write_output(tmp_path, "regulation.dat", slow_approach(0.4), post.LOW_INPUT_STOP)
-    with pytest.raises(MeasureError, match="record ends"):
-        post.regulation(tmp_path)
-
-
-def test_regulation_refuses_a_run_shorter_than_its_amplitude_needs(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "0.5")
-    monkeypatch.setenv("SIGNOFF_STOP_US", "20")
-    write_output(tmp_path, "regulation.dat", acquisition(0.5), 20e-6)
-    with pytest.raises(MeasureError, match="shorter"):
-        post.regulation(tmp_path)
-
-
-def test_regulation_refuses_a_garbled_run_length(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_AMP_MV", "5")
-    monkeypatch.setenv("SIGNOFF_STOP_US", "forty")
-    write_output(tmp_path, "regulation.dat", acquisition(0.5), 40e-6)
-    with pytest.raises(MeasureError, match="SIGNOFF_STOP_US"):
+@pytest.mark.parametrize("amplitude, stop_us, record, refusal", [
+    ("0.5", "40", 26e-6, "record ends"),
+    ("0.5", "20", 20e-6, "shorter"),
+    ("5", "forty", 40e-6, "SIGNOFF_STOP_US"),
+])
+def test_regulation_refuses_a_bad_run_length(tmp_path, monkeypatch, amplitude, stop_us, record, refusal):
+    monkeypatch.setenv("SIGNOFF_AMP_MV", amplitude)
+    monkeypatch.setenv("SIGNOFF_STOP_US", stop_us)
+    write_output(tmp_path, "regulation.dat", acquisition(0.5), record)
+    with pytest.raises(MeasureError, match=refusal):
         post.regulation(tmp_path)
 
 

@@ -20,35 +20,37 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit f5118e0 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp, so only they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
+The figures below come from one whole `.ci/run` on a clean clone of commit 7410e09 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold, and for the rows marked ff, 105 C with fast_cold's sections at 105 C and 1.08 and 1.32 V). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits and startup testbenches start from a supply ramp, so only they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
-| regulation | regulation, 0.5 to 50 mV | 0.76 dB at slow_cold, 0.5 mV (0.32 to 0.76 dB) | within 2 dB | yes |
-| low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0158 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
+| regulation | regulation, 0.5 to 50 mV | 0.75 dB at slow_cold, 0.5 mV (0.32 to 0.75 dB) | within 2 dB | yes |
+| regulation_hot (own) | regulation at ff, 105 C, 1.08 and 1.32 V, 0.5 and 50 mV, 40 us runs | 0.32 dB at 1.08 V, 0.5 mV (0.19 to 0.32 dB) | within 2 dB | yes |
+| low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0166 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
 | bits | bits, 0.5 and 50 mV | 0 errors in 0x0A6B from power-up | 0 | yes |
-| zero_drift | bits, 0.5 and 50 mV | 0.80 dB at fast_cold, 50 mV, across the leading zeros of 0x0A6B (0.35 to 0.80 dB) | at most 1 dB | yes |
+| zero_drift | bits, 0.5 and 50 mV | 0.79 dB at fast_cold, 50 mV, across the leading zeros of 0x0A6B (0.36 to 0.79 dB) | at most 1 dB | yes |
 | power, power_low | bits; startup for no input | 0.73 mW at tt over the data word; 0.90 mW with no input (vst at the top clamp, startup run at tt, supply current over 13 to 16 us with the 10 uA into ibias) | at most 1.2 mW (0.8 mW) | power yes; power_low yes over the data word, not with no input |
-| rise_settle | rise | 9.0 us at slow_hot, 0.5 mV | at most 30 us | yes |
-| rise_undershoot | rise | 0.90 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
+| rise_settle | rise | 9.1 us at slow_hot, 0.5 mV | at most 30 us | yes |
+| rise_undershoot | rise | 0.91 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
 | attack | rise | 2.83 dB/us at slow_cold | at least 1 dB/us | yes |
-| release | release, from 5 and 50 mV | 0.0338 to 0.0600 dB/us | 0.032 to 0.0625 dB/us | yes |
-| mismatch | mismatch, 30 samples at slow_cold | 1.49 dB, 10 of 30 outside (0.0010 to 1.49 dB) | at most 1 dB | no |
+| release | release, from 5 and 50 mV | 0.0344 to 0.0600 dB/us | 0.032 to 0.0625 dB/us | yes |
+| mismatch | mismatch, 30 samples at slow_cold | 1.49 dB, 10 of 30 outside (0.0063 to 1.49 dB) | at most 1 dB | no |
 | startup, idle_gain (own) | startup | supply current and CGA replica settled 4.29 us after a 1 us ramp (no signal); idle gap 0.46 dB, both at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
-| peakdet_stability, cga_stability | stability | 48.7 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
+| peakdet_stability, cga_stability | stability | 48.9 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
 | peak_error (own) | peakdet | -4.38% at slow_cold (-0.18% at fast_cold) | within 3% | no |
 | peak_ringing, hold_time_constant (own) | peakdet | 0.06% at fast_cold, 0.94 us at slow_hot | at most 1%, at most 1 us | yes |
 | one_zero_ratio (own) | bits, 50 mV | 9.55 dB at slow_cold (10.1 to 11.0 dB at the other corners), preamble to the first zero of 0x0A6B | 11 to 13 dB | no |
 | preamble_level (own) | bits | +0.76 dB at slow_cold, 0.5 mV (+0.32 to +0.76 dB; +0.32 to +0.62 dB at 50 mV) | within 1 dB | yes |
 | limgm_attack (own) | limgm | 3.58 to 5.68 dB/us | 3.5 to 6 dB/us | yes |
 | limgm_top_attack (own) | limgm | 3.55 times I_att at slow_cold (up to 5.61) | at least 3 | yes |
-| limgm_release (own) | limgm | 0.0349 to 0.0561 dB/us | 0.032 to 0.0625 dB/us | yes |
+| limgm_release (own) | limgm | 0.0354 to 0.0561 dB/us | 0.032 to 0.0625 dB/us | yes |
+| limgm_release_hot (own) | limgm at ff, 105 C, 1.08 and 1.32 V | 0.0396 to 0.0452 dB/us | 0.032 to 0.0625 dB/us | yes |
 | limgm_spread (own) | limgm | 1.49 at slow_hot | at most 1.5 | yes |
 | limgm_headroom (own) | limgm | 97.8 mV at slow_cold | at least 50 mV | yes |
 | limgm_linear_range (own) | limgm_carrier | 47.8 to 89.8 mV | 40 to 110 mV | yes |
-| vref_resistance, clamp_leakage (own) | limgm | 870 ohm, 0.41% at slow_hot | at most 2800 ohm, 5% | yes |
+| vref_resistance, clamp_leakage (own) | limgm | 870 ohm, 0.40% at slow_hot | at most 2800 ohm, 5% | yes |
 | detector_law, detector_pole, detector_offset (own) | askdet | -1.98%, 324 to 540 kHz, 0.12 mV | 5%, 300 to 600 kHz, 5 mV | yes |
 | hysteresis, comparator_delay (own) | comparator | 13.7 to 17.4 mV, 0.045 us | 10 to 20 mV, 0.3 us | yes |
 | ptat_fast_ramp, ptat_slow_ramp (own) | bias, 1 us and 1 ms ramps | 0.55 uA at slow_cold (up to 0.95 uA) | 0.5 to 1.5 uA | yes |
@@ -66,7 +68,7 @@ The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 40,700 CPU seconds, and a clean-clone `.ci/run` of commit f5118e0 took 94 minutes on 8 cores, with `signoff/core.toml` (914 s, mostly serial steps) run beside the receiver's configuration. The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 22,500 CPU seconds, and a clean-clone `.ci/run` of commit 7410e09 took 51 minutes on 8 cores, with `signoff/core.toml` (552 s, mostly serial steps) run beside the receiver's configuration, on a day when the host ran about twice as fast as for commit f5118e0 (94 minutes). The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
 
 ## Getting started
 
