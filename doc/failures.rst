@@ -182,7 +182,7 @@ Fold mirror cascode at the release current
 No release with fast transistors at 105 C
    At ff, 105 C LimGm took current from vst where it should give I_rel: -3.37 nA at 1.08 V and -0.72 nA at 1.32 V, against +6.21 nA at tt (operating point of LimGm alone as in the limgm testbench, vst at 0.45 V, vpk 100 mV under vset, trim code 100, commit 28fbe32). From the operating point the receiver then stayed near its minimum gain, 47 dB under the setpoint at 0.5 mV (``signoff sim`` of the regulation testbench at fast_cold's sections, 105 C and 1.08 V). The top-region sink's switch MHS stood on topq, which its pull-up (MHUA, MHUB, 66 nA there) was to lift, but at 105 C the idle sinks on topo leaked more than that: the six MHO units, their gate 5 mV above vss, 52 nA, and the three MDS units of the acquisition window 24 nA. topq then sat at 42 mV, and MHS, with its gate at vss, leaked 9.1 nA from vst. The locked corners have no hot corner with fast transistors, and the crossings were last run before the sink was added, so no testbench saw it. The rows limgm_release_hot and regulation_hot now run at ff, 105 C, 1.08 and 1.32 V.
 
-   MHV, the device between topo and topq, now takes its gate from the clip flag instead of vdd, and the pull-up moved from topo to topq. Outside the clip the pull-up has to beat only MHV's leakage (33 nA at ff, 105 C, 1.08 V), topq stands at 1.04 V, and MHS's gate is vst below its source, so it leaks 0.1 pA. The net release current at ff, 105 C, 1.08 V became +5.70 nA, and the limgm testbench read 6.11 nA and 0.0319 dB/us, still under the 0.032 dB/us window, because the attack sink's output MNO, its gate at the raised source, leaked 5.6 nA of the 11.4 nA that MRL gives.
+   MHV, the device between topo and topq, now takes its gate from the clip flag instead of vdd, and the pull-up moved from topo to topq. Outside the clip the pull-up has to beat only MHV's leakage (33 nA at ff, 105 C, 1.08 V), topq stands at 1.04 V, and MHS's gate stands at least vst below both its terminals, so it leaks 0.1 pA. The net release current at ff, 105 C, 1.08 V became +5.70 nA, and the limgm testbench read 6.11 nA and 0.0319 dB/us, still under the 0.032 dB/us window, because the attack sink's output MNO, its gate at the raised source, leaked 5.6 nA of the 11.4 nA that MRL gives.
 
    Three ways of stopping MNO's leakage were simulated, each in LimGm's schematic at the operating point above and the limgm testbench where named. (1) RSN three times longer, which raises sn from 40 to 120 mV: 10.5 nA of release, but the attack clip at slow_hot fell from 708 to 502 nA and att_top_ratio from 5.08 to 1.03 (limgm testbench; c must then stand 80 mV higher for the same current, and why the clip fell was not probed). Not kept. (2) A 1/8 um sink from nt on cr pulled cr to 16 mV and gave 8.2 nA, but it sinks a u0 copy whenever cr is up, so at the loop's equilibrium, where the rectifier carries only I_rel, c would have to give that current as well at every corner (reasoned, not run in the loop). Not kept. (3) An off device on cr, gate and source on vss, whose own leakage pulls cr below sn only where leakage matters: 0.5/2, 2/2, 4/2 and 8/2 um gave 6.4, 7.2, 7.9 and 8.4 nA at ff, 105 C, 1.08 V, and 1/1 and 2/1 um 6.8 and 7.4 nA. With such a device the rise undershoot from 0.5 mV at fast_cold reads 0.909 dB (4/2 um) and 0.908 dB (2/1 um), against 0.900 dB in a copy of the 4/2 um run's folder without it and at commit 28fbe32 (``signoff sim`` runs); why it moves by 0.008 dB at -40 C, where it passes 0.015 nA, was not probed. The 2/1 um device was kept (MNJ): at tt it passes 0.14 nA, and at ff, 105 C, 1.08 V MNO still leaks 3.9 nA at -13 mV VGS.
 
