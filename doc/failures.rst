@@ -180,7 +180,7 @@ Fold mirror cascode at the release current
    MNMC is now a regulated cascode. A booster (MNBS, loaded by MPBS at u0) holds nm 6 to 13 mV under na, so the mirror's output conductance stays near 15 nS with only 2 UT across MNMC, and MND and MNM are twice as wide, which lowers na by 35 mV. A DC sweep of LimGm alone now reads 8.4, 9.8, 9.1 and 9.3 uS at the crossing at slow_hot, tt, slow_cold and fast_cold, and the crossing moves 0.6 mV between the corners. During a release the booster runs its output to vdd, and with the first 16/1 um MNMC it took 1.3 us to come back once vpk rose 10 mV above vset. MNMC is now 8/0.5 um, which brings that back to 0.46 us at slow_hot and slow_cold for vpk 10 mV above vset, and to 0.8 us at tt and fast_cold for 5 mV above it, against 0.3 to 0.55 us without the booster.
 
 No release with fast transistors at 105 C
-   At ff, 105 C LimGm took current from vst where it should give I_rel: -3.37 nA at 1.08 V and -0.72 nA at 1.32 V, against +6.21 nA at tt (operating point of LimGm alone as in the limgm testbench, vst at 0.45 V, vpk 100 mV under vset, trim code 100, commit 28fbe32). From the operating point the receiver then stayed near its minimum gain, 47 dB under the setpoint at 0.5 mV (``signoff sim`` of the regulation testbench at fast_cold's sections, 105 C and 1.08 V). The top-region sink's switch MHS stood on topq, which its pull-up (MHUA, MHUB, 66 nA there) was to lift, but at 105 C the idle sinks on topo leaked more than that: the six MHO units, their gate 5 mV above vss, 52 nA, and the three MDS units of the acquisition window 24 nA. topq then sat at 42 mV, and MHS, with its gate at vss, leaked 9.1 nA from vst. The locked corners have no hot corner with fast transistors, and the crossings were last run before the sink was added, so no testbench saw it. The rows limgm_release_hot and regulation_hot now run at ff, 105 C, 1.08 and 1.32 V.
+   At ff, 105 C LimGm took current from vst where it should give I_rel: -3.37 nA at 1.08 V and -0.72 nA at 1.32 V, against +6.21 nA at tt (operating point of LimGm's schematic alone as in the limgm testbench, vst at 0.45 V, vpk 100 mV under vset, trim code 100, commit 28fbe32; every operating-point figure below is read the same way). From the operating point the receiver then stayed near its minimum gain, 47 dB under the setpoint at 0.5 mV (``signoff sim`` of the regulation testbench at fast_cold's sections, 105 C and 1.08 V, LimGm from its schematic, the peak detector and storage unit extracted). The top-region sink's switch MHS stood on topq, which its pull-up (MHUA, MHUB, 66 nA there) was to lift, but at 105 C the idle sinks on topo leaked more than that: the six MHO units, their gate 5 mV above vss, 52 nA, and the three MDS units of the acquisition window 24 nA. topq then sat at 42 mV, and MHS, with its gate at vss, leaked 9.1 nA from vst. The locked corners have no hot corner with fast transistors, and the crossings were last run before the sink was added, so no testbench saw it. The rows limgm_release_hot and regulation_hot now run at ff, 105 C, 1.08 and 1.32 V.
 
    MHV, the device between topo and topq, now takes its gate from the clip flag instead of vdd, and the pull-up moved from topo to topq. Outside the clip the pull-up has to beat only MHV's leakage (33 nA at ff, 105 C, 1.08 V), topq stands at 1.04 V, and MHS's gate stands at least vst below both its terminals, so it leaks 0.1 pA. The net release current at ff, 105 C, 1.08 V became +5.70 nA, and the limgm testbench read 6.11 nA and 0.0319 dB/us, still under the 0.032 dB/us window, because the attack sink's output MNO, its gate at the raised source, leaked 5.6 nA of the 11.4 nA that MRL gives.
 
