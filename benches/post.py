@@ -19,6 +19,8 @@ BIT_TIME = 4e-6
 LATENCY = 1.0e-6
 EDGE = 20e-9
 RISE_STEP = 14e-6
+# 9 us after the supply ramp, while the acquisition window after power-up may still be open
+RISE_WAKE_STEP = 10e-6
 RELEASE_STEP = 14e-6
 RELEASE_FIT = (4e-6, 24e-6)
 STILL_DB_PER_US = 0.005
@@ -28,7 +30,7 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"regulation": 20e-6, "bits": 86e-6, "rise": 28e-6, "release": 38e-6, "startup": 22e-6}
+STOP = {"regulation": 20e-6, "bits": 86e-6, "rise": 28e-6, "rise_wake": 24e-6, "rise_window": 28e-6, "release": 38e-6, "startup": 22e-6}
 # Below 1 mV the last approach to the setpoint is slowest (slow_hot), so those regulation runs are longer
 LOW_INPUT_MV = 1
 LOW_INPUT_STOP = 26e-6
@@ -166,17 +168,29 @@ def acquired(stamps, level, step_time):
         raise MeasureError(f"output {before:.2f} dB from the setpoint before the step")
 
 
-def rise(folder):
-    data = measure.read_wrdata(folder / "rise.dat", ["v(outp)", "v(outn)"], end=STOP["rise"])
+def rise_figures(folder, name, step):
+    data = measure.read_wrdata(folder / f"{name}.dat", ["v(outp)", "v(outn)"], end=STOP[name])
     stamps, _, level = output_levels(data)
-    acquired(stamps, level, RISE_STEP)
+    acquired(stamps, level, step)
 
     # The CGA stays linear below +6 dB and LimGm clips above about +4 dB
     return {
-        "settle_us": attempt(lambda: measure.settle_time(stamps, level, 1.0, RISE_STEP) * 1e6),
-        "undershoot_db": attempt(lambda: measure.undershoot_db(stamps, level, RISE_STEP)),
-        "attack_db_per_us": attempt(lambda: measure.slew_between(stamps, level, 5.5, 4.0, RISE_STEP) * 1e-6),
+        "settle_us": attempt(lambda: measure.settle_time(stamps, level, 1.0, step) * 1e6),
+        "undershoot_db": attempt(lambda: measure.undershoot_db(stamps, level, step)),
+        "attack_db_per_us": attempt(lambda: measure.slew_between(stamps, level, 5.5, 4.0, step) * 1e-6),
     }
+
+
+def rise(folder):
+    return rise_figures(folder, "rise", RISE_STEP)
+
+
+def rise_wake(folder):
+    return rise_figures(folder, "rise_wake", RISE_WAKE_STEP)
+
+
+def rise_window(folder):
+    return rise_figures(folder, "rise_window", RISE_STEP)
 
 
 def release(folder):
@@ -254,6 +268,8 @@ BENCHES = {
     "regulation": regulation,
     "bits": bits,
     "rise": rise,
+    "rise_wake": rise_wake,
+    "rise_window": rise_window,
     "release": release,
     "startup": startup,
     "stability": stability,

@@ -297,6 +297,48 @@ def test_rise_refuses_a_step_before_acquisition(tmp_path):
         post.rise(tmp_path)
 
 
+def step_with_dip(step, dip_db, regulated_db=0.3):
+    """Regulated level, a 20 dB step, an attack at 12 dB/us down to a dip of dip_db below the
+    setpoint, then the regulated level again from 4 us after the step."""
+    def amplitude(t):
+        after = (t - step) / 1e-6
+        level = np.where(t < step, regulated_db, np.maximum(20.3 - 12 * after, -dip_db))
+        level = np.where(after >= 4, regulated_db, level)
+        return 0.150 * 10 ** (level / 20)
+    return amplitude
+
+
+@pytest.mark.parametrize("bench, step", [("rise_wake", post.RISE_WAKE_STEP), ("rise_window", post.RISE_STEP)])
+@pytest.mark.parametrize("dip_db", [0.4, 2.5])
+def test_rise_step_benches_read_their_own_step(tmp_path, bench, step, dip_db):
+    write_output(tmp_path, f"{bench}.dat", step_with_dip(step, dip_db), post.STOP[bench])
+    figures = getattr(post, bench)(tmp_path)
+    assert figures["undershoot_db"] == pytest.approx(dip_db, abs=0.05)
+    # Inside +/-1 dB once the attack has shed 19.3 dB, or only once the deeper dip ends
+    assert figures["settle_us"] == pytest.approx(19.3 / 12 if dip_db < 1 else 4.0, abs=0.15)
+
+
+def test_rise_wake_step_is_not_the_rise_step(tmp_path):
+    # A record with its step at the rise testbench's 14 us is still rising at 10 us
+    write_output(tmp_path, "rise_wake.dat", step_with_dip(post.RISE_STEP, 0.4), post.STOP["rise_wake"])
+    assert post.RISE_WAKE_STEP < post.RISE_STEP
+    figures = post.rise_wake(tmp_path)
+    assert figures["settle_us"] == pytest.approx((post.RISE_STEP - post.RISE_WAKE_STEP) / 1e-6 + 19.3 / 12, abs=0.15)
+
+
+def test_rise_wake_refuses_a_step_before_acquisition(tmp_path):
+    level = acquisition(0.3, start_db=12.0, rate_db_per_us=1.0)
+    write_output(tmp_path, "rise_wake.dat", level, post.STOP["rise_wake"])
+    with pytest.raises(MeasureError, match="before the step"):
+        post.rise_wake(tmp_path)
+
+
+def test_rise_window_needs_its_own_record(tmp_path):
+    write_output(tmp_path, "rise.dat", step_with_dip(post.RISE_STEP, 0.4), post.STOP["rise"])
+    with pytest.raises(MeasureError):
+        post.rise_window(tmp_path)
+
+
 @pytest.mark.parametrize("offset_db", [1.5, -1.5])
 def test_bits_preamble_level_keeps_its_sign(tmp_path, monkeypatch, offset_db):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
