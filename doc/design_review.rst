@@ -217,3 +217,8 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - blocks regulation
      - MHV gated by the clip flag, pull-up on topq, and an off device pulling cr below sn.
      - ``limgm_release_hot``, ``regulation_hot``
+   * - 42
+     - The acquisition window ended only on its timer, so a rising step before then met twice I_att and undershot 5 dB at fast_cold.
+     - blocks rise_undershoot
+     - A close sense on vpk and vset fills the window capacitor once the output is under the window's threshold.
+     - ``rise_wake``, ``rise_window``
