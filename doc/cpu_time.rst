@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit 7410e09 (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.96 on average over the 2825 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 552 s, so the wall time is a little above the CPU time. The runs at ff, 105 C (fast_cold's sections at 105 C, 1.08 and 1.32 V) stand in rows of their own.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit f54b5da (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.9 on average over the 3032 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 602 s, so the wall time is a little above the CPU time. The runs at ff, 105 C (fast_cold's sections at 105 C, 1.08 and 1.32 V) stand in rows of their own.
 
 .. list-table::
    :header-rows: 1
@@ -14,84 +14,96 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - fast_cold (s)
    * - regulation
      - 6 of 20 us and 2 of 26 us
-     - 1955
-     - 1929
-     - 1318
-     - 1403
+     - 2046
+     - 2155
+     - 1379
+     - 1334
    * - bits
      - 3 of 86 us
-     - 1533
-     - 1606
-     - 1521
-     - 1773
+     - 1651
+     - 1730
+     - 1579
+     - 1739
    * - rise
      - 2 of 28 us
-     - 405
-     - 419
-     - 420
-     - 509
+     - 481
+     - 488
+     - 370
+     - 448
+   * - rise_window
+     - 2 of 28 us
+     - 349
+     - 379
+     - 362
+     - 435
+   * - rise_wake
+     - 2 of 24 us at fast_cold
+     -
+     -
+     -
+     - 282
    * - release
      - 2 of 38 us
-     - 532
-     - 545
-     - 496
-     - 517
+     - 470
+     - 490
+     - 413
+     - 455
    * - startup
      - 1 of 22 us
-     - 95
-     - 98
-     - 94
-     - 96
+     - 93
+     - 93
+     - 89
+     - 90
    * - mismatch
      - 30 samples, each up to 26 us
-     - 
-     - 1396
-     - 
-     - 
+     -
+     - 1157
+     -
+     -
    * - askdet
      - 1
-     - 157
-     - 156
-     - 160
+     - 153
+     - 154
      - 158
+     - 156
    * - peakdet
      - 1
-     - 101
-     - 100
-     - 104
-     - 107
+     - 95
+     - 95
+     - 96
+     - 96
    * - limgm, limgm_carrier
      - 1 each
-     - 324
-     - 273
-     - 147
-     - 203
+     - 223
+     - 219
+     - 150
+     - 218
    * - comparator
      - 1
-     - 46
-     - 53
-     - 51
-     - 53
+     - 48
+     - 52
+     - 48
+     - 48
    * - vga, vga_stage, cga, bias, stability
      - 1 each
-     - 104
-     - 114
-     - 78
-     - 95
+     - 102
+     - 107
+     - 83
+     - 105
    * - regulation at ff, 105 C
      - 4 of 40 us
      - 
      - 
      - 
-     - 988 (at fast_cold's sections)
+     - 822 (at fast_cold's sections)
    * - limgm at ff, 105 C
      - 2
      - 
      - 
      - 
-     - 253 (at fast_cold's sections)
+     - 192 (at fast_cold's sections)
 
-The receiver's testbench runs summed to 22,500 s, and the `.ci/run` of commit 7410e09 took 3061 s (51 minutes) with set-up, layout and tests: `signoff/surga.toml` took 3015 s, with its planted faults (190 s) after the testbenches, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) 552 s beside it. On that day the host ran the testbenches that hold no LimGm (askdet, peakdet, comparator) 1.7 to 2.2 times faster than in the run of commit f5118e0, which took 5621 s with 40,700 s of receiver testbench runs, so the two runs say little about each other's testbenches; the rows at ff, 105 C add 1240 s of runs, 5.5% of the receiver's. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
+The receiver's testbench runs summed to 23,978 s, and the `.ci/run` of commit f54b5da took 3605 s (60 minutes) with set-up, layout and tests: in `signoff/surga.toml` the testbench rows took 3032 s and its planted faults 162 s after them, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) took 602 s beside it. The rise_window and rise_wake runs add 1807 s, 7.5% of the receiver's, and the rows at ff, 105 C 1014 s. The run of commit 7410e09 took 3061 s with 22,500 s of receiver testbench runs, on a host that ran the testbenches that hold no LimGm (askdet, peakdet, comparator) about as fast as for this run, and 1.7 to 2.2 times faster than in the run of commit f5118e0, which took 5621 s with 40,700 s of receiver testbench runs, so that run says little about these. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
 
 What was done to cut it:
 

@@ -206,7 +206,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - Four corners of the first cut's testbenches with the agreement runs reach most of the CPU that 30 minutes on 8 cores give.
      - risks landing on a smaller machine
      - A budget of 10,000 CPU seconds for the whole ``.ci/run``, runs cut to what their figures need, and simulator options changed only where release and zero_drift move less than 2%.
-     - ``doc/cpu_time.rst`` and the CI time; the run takes about 43,000 CPU seconds, open in ``signoff/pending``
+     - ``doc/cpu_time.rst`` and the CI time; the run takes about 26,000 CPU seconds, open in ``signoff/pending``
    * - 40
      - From power-up a 50 mV preamble ended 7.6 to 9.5 dB high at the slow corners, so leading zeros were lost.
      - blocks bits

@@ -20,7 +20,7 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit 7410e09 (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold, and for the rows marked ff, 105 C with fast_cold's sections at 105 C and 1.08 and 1.32 V). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits, startup and rise_wake testbenches start from a supply ramp, so they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed, except rise_window, which empties the window's capacitor at its start; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
+The figures below come from one whole `.ci/run` on a clean clone of commit f54b5da (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold, and for the rows marked ff, 105 C with fast_cold's sections at 105 C and 1.08 and 1.32 V). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits, startup and rise_wake testbenches start from a supply ramp, so they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed, except rise_window, which empties the window's capacitor at its start; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
@@ -29,14 +29,16 @@ The figures below come from one whole `.ci/run` on a clean clone of commit 7410e
 | low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0166 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
 | bits | bits, 0.5 and 50 mV | 0 errors in 0x0A6B from power-up | 0 | yes |
-| zero_drift | bits, 0.5 and 50 mV | 0.79 dB at fast_cold, 50 mV, across the leading zeros of 0x0A6B (0.36 to 0.79 dB) | at most 1 dB | yes |
+| zero_drift | bits, 0.5 and 50 mV | 0.79 dB at fast_cold, 50 mV, across the leading zeros of 0x0A6B (0.35 to 0.79 dB) | at most 1 dB | yes |
 | power, power_low | bits; startup for no input | 0.73 mW at tt over the data word; 0.90 mW with no input (vst at the top clamp, startup run at tt, supply current over 13 to 16 us with the 10 uA into ibias) | at most 1.2 mW (0.8 mW) | power yes; power_low yes over the data word, not with no input |
 | rise_settle | rise | 9.1 us at slow_hot, 0.5 mV | at most 30 us | yes |
-| rise_undershoot | rise | 0.91 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
+| rise_undershoot | rise | 0.92 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
+| rise_wake_settle, rise_wake_undershoot (own) | rise_wake at fast_cold, step 9 us after the supply ramp | 4.0 us, 0.98 dB, from 0.5 mV | at most 30 us, 1 dB | yes |
+| rise_window_settle, rise_window_undershoot (own) | rise_window, window capacitor emptied at the start | 9.1 us at slow_hot, 0.92 dB at fast_cold, both from 0.5 mV | at most 30 us, 1 dB | yes |
 | attack | rise | 2.83 dB/us at slow_cold | at least 1 dB/us | yes |
 | release | release, from 5 and 50 mV | 0.0344 to 0.0600 dB/us | 0.032 to 0.0625 dB/us | yes |
 | mismatch | mismatch, 30 samples at slow_cold | 1.49 dB, 10 of 30 outside (0.0063 to 1.49 dB) | at most 1 dB | no |
-| startup, idle_gain (own) | startup | supply current and CGA replica settled 4.29 us after a 1 us ramp (no signal); idle gap 0.46 dB, both at slow_cold | at most 5 us, within 1 dB | yes |
+| startup, idle_gain (own) | startup | supply current and CGA replica settled 4.29 us after a 1 us ramp (no signal); idle gap 0.45 dB, both at slow_cold | at most 5 us, within 1 dB | yes |
 | vga_range | vga | 60.0 dB at slow_hot | at least 50 dB | yes |
 | peakdet_stability, cga_stability | stability | 48.9 deg (peak detector) and 88.3 deg (CGA) at fast_cold | at least 45 deg | yes |
 | peak_error (own) | peakdet | -4.38% at slow_cold (-0.18% at fast_cold) | within 3% | no |
@@ -68,7 +70,7 @@ The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 22,500 CPU seconds, and a clean-clone `.ci/run` of commit 7410e09 took 51 minutes on 8 cores, with `signoff/core.toml` (552 s, mostly serial steps) run beside the receiver's configuration, on a day when the host ran about twice as fast as for commit f5118e0 (94 minutes). The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 24,000 CPU seconds, and a clean-clone `.ci/run` of commit f54b5da took 60 minutes on 8 cores, with `signoff/core.toml` (602 s, mostly serial steps) run beside the receiver's configuration; the host ran the testbenches that hold no LimGm about as fast as for commit 7410e09 (51 minutes) and about twice as fast as for commit f5118e0 (94 minutes). The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
 
 ## Getting started
 
