@@ -272,7 +272,7 @@ Acquisition window
 Rising step while the window is open
    The window ended on its timer only, 20 to 30 us after power-up, so a 20 dB rising step that came once the receiver was regulated but before then put vpk over the window's threshold, and the attack was twice I_att. At fast_cold, where the undershoot with I_att alone is already 0.91 dB, vpk could not fall as fast as the output, the window kept adding current, and vst ran past its final level: 4.98 and 3.36 dB under the setpoint from 0.5 and 5 mV with the step 9 us after the supply ramp (rise_wake), 4.83 and 3.22 dB from the operating point with the window capacitor emptied (rise_window), against 1 dB (``signoff sim`` at commit 39b24c5, LimGm from its schematic, the peak detector and storage unit extracted). The rise testbench starts from its operating point, where the window is closed, and the bits and startup testbenches, which start from the supply ramp, have no step.
 
-   The window now also ends once the acquisition has: a close sense in LimGm, a 1 : 1 pair on vpk and vset with a u0 tail, sends its vpk-side share, less a copy of the window's own share, into the window capacitor at twice the share. While the window adds current nothing flows; once the output has come under the window's threshold with vpk still near or above vset, up to 2 u0 fills the capacitor, ten times its timer current, and the window switch turns off about 2.5 us later (fast_cold, 0.5 mV, from the supply ramp, the window's nodes saved in a copy of the rise_wake run folder of the first version below). With no signal vpk stands at vcm, the pair gives almost nothing, and the timer alone ends the window as before. The sense only adds current to the capacitor, so a testbench that starts from its operating point still finds the window closed.
+   The window now also ends once the acquisition has: a close sense in LimGm, a 1 : 1 pair on vpk and vset with a u0 tail, sends its vpk-side share, less a copy of the window's own share, into the window capacitor at twice the share. While the window adds current nothing flows; once the output has come under the window's threshold with vpk still near or above vset, up to 2 u0 fills the capacitor, ten times its timer current, and the window switch turns off about 2.5 us later (fast_cold, 0.5 mV, from the supply ramp, the window's nodes saved in a copy of the rise_wake run folder of the first version below). With no signal vpk stands near vcm and the pair gives little: the window capacitor charges at 26.8 mV/us at slow_cold, 54 mV/us at tt and 45.9 mV/us at fast_cold over 10 to 20 us (copies of the startup run folders of the clean-clone ``.ci/run`` of commit f54b5da, run to 40 us), against 25 and 42 mV/us read at slow_cold and fast_cold before the sense was added, so the window ends up to 9% sooner. The sense only adds current to the capacitor, so a testbench that starts from its operating point still finds the window closed.
 
    The first version had a 1/1 um device on vpk, and the rise undershoot from the operating point at fast_cold grew from 0.909 to 0.946 dB, because vpk's fall slows with each um2 on it. With 0.5/0.5 um it reads 0.919 dB. Then (``signoff sim``, LimGm from its schematic) rise_wake reads 0.980 and 0.098 dB at fast_cold, rise_window at most 0.921 dB over the four corners with settle times of 3.1 to 9.1 us, and at fast_cold and 0.5 mV a step 40 us after the supply ramp (a copy of the rise_wake run) 0.918 dB. A first version whose sense sank current from the capacitor while the window acted was not simulated: with vpk above the threshold it would have two operating points, one with the window open. The step 9 us after the ramp dips 0.06 dB deeper than the step from the operating point or at 40 us, with the window closed in all three; why was not probed.
 
