@@ -30,7 +30,7 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"regulation": 20e-6, "bits": 86e-6, "rise": 28e-6, "rise_wake": 24e-6, "rise_window": 28e-6, "release": 38e-6, "startup": 22e-6}
+STOP = {"regulation": 20e-6, "bits": 86e-6, "rise": 28e-6, "rise_wake": 24e-6, "release": 38e-6, "startup": 22e-6}
 # Below 1 mV the last approach to the setpoint is slowest (slow_hot), so those regulation runs are longer
 LOW_INPUT_MV = 1
 LOW_INPUT_STOP = 26e-6
@@ -189,10 +189,6 @@ def rise_wake(folder):
     return rise_figures(folder, "rise_wake", RISE_WAKE_STEP)
 
 
-def rise_window(folder):
-    return rise_figures(folder, "rise_window", RISE_STEP)
-
-
 def release(folder):
     data = measure.read_wrdata(folder / "release.dat", ["v(outp)", "v(outn)"], end=STOP["release"])
     stamps, _, level = output_levels(data)
@@ -269,7 +265,6 @@ BENCHES = {
     "bits": bits,
     "rise": rise,
     "rise_wake": rise_wake,
-    "rise_window": rise_window,
     "release": release,
     "startup": startup,
     "stability": stability,

@@ -1,8 +1,14 @@
-* rise: acquired at from_mv from a vst preset at least 9 dB above the setpoint, then a 20 dB rising step at 14 us
+* rise: acquired at from_mv from a vst preset at least 9 dB above the setpoint, with LimGm's
+* acquisition window open as at power-up, then a 20 dB rising step at 14 us
 .include benches/fixture.spice
 .param from_mv = 5
 .param preset_mv = {from_mv}
 .include benches/preset.spice
+
+* the window capacitor is held at vss until 0.1 us, through the same gate as vst, so the step
+* meets whatever the window leaves open once the receiver is regulated (with no signal the
+* window stays open 20 to 30 us after power-up)
+swindow xdut.xcore.xlimgm.tmr 0 presetgate 0 presetswitch
 
 vsup vdd 0 {vdd}
 venv env 0 pwl(0 {from_mv * 1e-3} 14u {from_mv * 1e-3} 14.02u {from_mv * 10e-3} 60u {from_mv * 10e-3})

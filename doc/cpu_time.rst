@@ -30,12 +30,6 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - 488
      - 370
      - 448
-   * - rise_window
-     - 2 of 28 us
-     - 349
-     - 379
-     - 362
-     - 435
    * - rise_wake
      - 2 of 24 us at fast_cold
      -
@@ -103,7 +97,7 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - 
      - 192 (at fast_cold's sections)
 
-The receiver's testbench runs summed to 23,978 s, and the `.ci/run` of commit f54b5da took 3605 s (60 minutes) with set-up, layout and tests: in `signoff/surga.toml` the testbench rows took 3032 s and its planted faults 162 s after them, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) took 602 s beside it. The rise_window and rise_wake runs add 1807 s, 7.5% of the receiver's, and the rows at ff, 105 C 1014 s. The run of commit 7410e09 took 3061 s with 22,500 s of receiver testbench runs, on a host that ran the testbenches that hold no LimGm (askdet, peakdet, comparator) about as fast as for this run, and 1.7 to 2.2 times faster than in the run of commit f5118e0, which took 5621 s with 40,700 s of receiver testbench runs, so that run says little about these. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
+The receiver's testbench runs summed to 23,978 s, and the `.ci/run` of commit f54b5da took 3605 s (60 minutes) with set-up, layout and tests: in `signoff/surga.toml` the testbench rows took 3032 s and its planted faults 162 s after them, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) took 602 s beside it. The rise_wake runs add 282 s, and a rise_window testbench, since folded into rise (the same runs apart from the window capacitor at the start), 1525 s, and the rows at ff, 105 C 1014 s. The run of commit 7410e09 took 3061 s with 22,500 s of receiver testbench runs, on a host that ran the testbenches that hold no LimGm (askdet, peakdet, comparator) about as fast as for this run, and 1.7 to 2.2 times faster than in the run of commit f5118e0, which took 5621 s with 40,700 s of receiver testbench runs, so that run says little about these. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
 
 What was done to cut it:
 

@@ -206,7 +206,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - Four corners of the first cut's testbenches with the agreement runs reach most of the CPU that 30 minutes on 8 cores give.
      - risks landing on a smaller machine
      - A budget of 10,000 CPU seconds for the whole ``.ci/run``, runs cut to what their figures need, and simulator options changed only where release and zero_drift move less than 2%.
-     - ``doc/cpu_time.rst`` and the CI time; the run takes about 26,000 CPU seconds, open in ``signoff/pending``
+     - ``doc/cpu_time.rst`` and the CI time; the run's CPU time is open in ``signoff/pending``
    * - 40
      - From power-up a 50 mV preamble ended 7.6 to 9.5 dB high at the slow corners, so leading zeros were lost.
      - blocks bits
@@ -218,7 +218,7 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - MHV gated by the clip flag, pull-up on topq, and an off device pulling cr below sn.
      - ``limgm_release_hot``, ``regulation_hot``
    * - 42
-     - The acquisition window ended only on its timer, so a rising step before then met twice I_att and undershot 5 dB at fast_cold.
+     - The acquisition window ended only on its timer, so a rising step before then met twice I_att at fast_cold.
      - blocks rise_undershoot
-     - A close sense on vpk and vset fills the window capacitor once the output is under the window's threshold.
-     - ``rise_wake``, ``rise_window``
+     - A close sense on vpk and vset fills the window capacitor after acquisition.
+     - ``rise_wake``, ``rise``

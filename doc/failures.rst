@@ -270,13 +270,13 @@ Acquisition window
    The window capacitor charges at 25 mV/us at slow_cold and 42 mV/us at fast_cold (copies of ``signoff sim`` startup run folders of the kept version, peak detector and storage unit extracted, run to 40 us), so the switch turns off 20 to 30 us after power-up, when the word has begun. During the word the stage stays idle, because a one at the regulated level leaves vpk far under its threshold. With the window closed the stage still adds about 50 nA, 1.5%, to the top-region attack at slow_hot (limgm testbench, att_top_ratio 5.10 against 5.03), which we take for leakage of its switch at 105 C (not probed), and its tail adds 4 u0 to the supply current.
 
 Rising step while the window is open
-   The window ended on its timer only, 20 to 30 us after power-up, so a 20 dB rising step that came once the receiver was regulated but before then put vpk over the window's threshold, and the attack was twice I_att. At fast_cold, where the undershoot with I_att alone is already 0.91 dB, vpk could not fall as fast as the output, the window kept adding current, and vst ran past its final level: 4.98 and 3.36 dB under the setpoint from 0.5 and 5 mV with the step 9 us after the supply ramp (rise_wake), 4.83 and 3.22 dB from the operating point with the window capacitor emptied (rise_window), against 1 dB (``signoff sim`` at commit 39b24c5, LimGm from its schematic, the peak detector and storage unit extracted). The rise testbench starts from its operating point, where the window is closed, and the bits and startup testbenches, which start from the supply ramp, have no step.
+   The window ended on its timer only, 20 to 30 us after power-up, so a 20 dB rising step that came once the receiver was regulated but before then put vpk over the window's threshold, and the attack was twice I_att. At fast_cold, where the undershoot with I_att alone is already 0.91 dB, vpk could not fall as fast as the output, the window kept adding current, and vst ran past its final level: 4.98 and 3.36 dB under the setpoint from 0.5 and 5 mV with the step 9 us after the supply ramp (rise_wake), 4.83 and 3.22 dB from the operating point with the window capacitor emptied (a rise_window testbench, since folded into rise), against 1 dB (``signoff sim`` at commit 39b24c5, LimGm from its schematic, the peak detector and storage unit extracted). The rise testbench started from its operating point, where the window is closed, and the bits and startup testbenches, which start from the supply ramp, have no step.
 
    The window now also ends once the acquisition has: a close sense in LimGm, a 1 : 1 pair on vpk and vset with a u0 tail, sends its vpk-side share, less a copy of the window's own share, into the window capacitor at twice the share. While the window adds current nothing flows; once the output has come under the window's threshold with vpk still near or above vset, up to 2 u0 fills the capacitor, ten times its timer current, and the window switch turns off about 2.5 us later (fast_cold, 0.5 mV, from the supply ramp, the window's nodes saved in a copy of the rise_wake run folder of the first version below). With no signal vpk stands near vcm and the pair gives little: the window capacitor charges at 26.8 mV/us at slow_cold, 54 mV/us at tt and 45.9 mV/us at fast_cold over 10 to 20 us (copies of the startup run folders of the clean-clone ``.ci/run`` of commit f54b5da, run to 40 us), against 25 and 42 mV/us read at slow_cold and fast_cold before the sense was added, so the window ends up to 9% sooner. The sense only adds current to the capacitor, so a testbench that starts from its operating point still finds the window closed.
 
-   The first version had a 1/1 um device on vpk, and the rise undershoot from the operating point at fast_cold grew from 0.909 to 0.946 dB, because vpk's fall slows with each um2 on it. With 0.5/0.5 um it reads 0.919 dB. Then (``signoff sim``, LimGm from its schematic) rise_wake reads 0.980 and 0.098 dB at fast_cold, rise_window at most 0.921 dB over the four corners with settle times of 3.1 to 9.1 us, and at fast_cold and 0.5 mV a step 40 us after the supply ramp (a copy of the rise_wake run) 0.918 dB. A first version whose sense sank current from the capacitor while the window acted was not simulated: with vpk above the threshold it would have two operating points, one with the window open. The step 9 us after the ramp dips 0.06 dB deeper than the step from the operating point or at 40 us, with the window closed in all three; why was not probed.
+   The first version had a 1/1 um device on vpk, and the rise undershoot from the operating point at fast_cold grew from 0.909 to 0.946 dB, because vpk's fall slows with each um2 on it. With 0.5/0.5 um it reads 0.919 dB. Then (``signoff sim``, LimGm from its schematic) rise_wake reads 0.980 and 0.098 dB at fast_cold, rise_window at most 0.921 dB over the four corners with settle times of 3.1 to 9.1 us, the same figures as rise to 0.001 dB and 0.1 us, and at fast_cold and 0.5 mV a step 40 us after the supply ramp (a copy of the rise_wake run) 0.918 dB. A first version whose sense sank current from the capacitor while the window acted was not simulated: with vpk above the threshold it would have two operating points, one with the window open. The step 9 us after the ramp dips 0.06 dB deeper than the step from the operating point or at 40 us, with the window closed in all three; why was not probed.
 
-   In the clean-clone ``.ci/run`` of commit f54b5da rise_wake reads 0.978 and 0.097 dB at fast_cold, rise_window and rise at most 0.921 dB, and the bits testbench gives no errors at any corner, with the preamble from power-up 0.32 to 0.76 dB above the setpoint and the zero drift 0.35 to 0.79 dB, as before.
+   In the clean-clone ``.ci/run`` of commit f54b5da rise_wake reads 0.978 and 0.097 dB at fast_cold, rise_window and rise at most 0.921 dB, the same runs apart from the window capacitor at the start, so the rise testbench now empties the capacitor itself and rise_window was dropped, and the bits testbench gives no errors at any corner, with the preamble from power-up 0.32 to 0.76 dB above the setpoint and the zero drift 0.35 to 0.79 dB, as before.
 
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.

@@ -308,7 +308,7 @@ def step_with_dip(step, dip_db, regulated_db=0.3):
     return amplitude
 
 
-@pytest.mark.parametrize("bench, step", [("rise_wake", post.RISE_WAKE_STEP), ("rise_window", post.RISE_STEP)])
+@pytest.mark.parametrize("bench, step", [("rise_wake", post.RISE_WAKE_STEP), ("rise", post.RISE_STEP)])
 @pytest.mark.parametrize("dip_db", [0.4, 2.5])
 def test_rise_step_benches_read_their_own_step(tmp_path, bench, step, dip_db):
     write_output(tmp_path, f"{bench}.dat", step_with_dip(step, dip_db), post.STOP[bench])
@@ -333,10 +333,10 @@ def test_rise_wake_refuses_a_step_before_acquisition(tmp_path):
         post.rise_wake(tmp_path)
 
 
-def test_rise_window_needs_its_own_record(tmp_path):
-    write_output(tmp_path, "rise.dat", step_with_dip(post.RISE_STEP, 0.4), post.STOP["rise"])
+def test_rise_wake_needs_its_own_record(tmp_path):
+    write_output(tmp_path, "rise.dat", step_with_dip(post.RISE_WAKE_STEP, 0.4), post.STOP["rise"])
     with pytest.raises(MeasureError):
-        post.rise_window(tmp_path)
+        post.rise_wake(tmp_path)
 
 
 @pytest.mark.parametrize("offset_db", [1.5, -1.5])

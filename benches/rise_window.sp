@@ -1,25 +1,0 @@
-* rise_window: as rise, but with the acquisition window's capacitor emptied at the start, as at
-* power-up: acquired at from_mv from a vst preset at least 9 dB above the setpoint, then a 20 dB
-* rising step at 14 us. With no signal the window stays open 20 to 30 us, so this is the step
-* that comes once the receiver is regulated, before that time, at every corner
-.include benches/fixture.spice
-.param from_mv = 5
-.param preset_mv = {from_mv}
-.include benches/preset.spice
-
-* the window capacitor is held at vss until 0.1 us, through the same gate as vst
-swindow xdut.xcore.xlimgm.tmr 0 presetgate 0 presetswitch
-
-vsup vdd 0 {vdd}
-venv env 0 pwl(0 {from_mv * 1e-3} 14u {from_mv * 1e-3} 14.02u {from_mv * 10e-3} 60u {from_mv * 10e-3})
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save v(outp) v(outn)
-tran 2n 28u 0 2n
-wrdata rise_window.dat v(outp) v(outn)
-.endc
-.end
