@@ -1,7 +1,7 @@
 CPU time per testbench
 ======================
 
-Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit f54b5da (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.9 on average over the 3032 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 602 s, so the wall time is a little above the CPU time. The runs at ff, 105 C (fast_cold's sections at 105 C, 1.08 and 1.32 V) stand in rows of their own.
+Each figure is the wall time in seconds of the runs that a testbench's rows ask for at one corner, summed, from the clean-clone `.ci/run` of commit fe10c2a (build/signoff/surga), read as the time from each run's deck to its last log. The peak detector (its parallel devices merged) and the storage unit were simulated from their extracted layouts, the rest from schematics. About eight runs at a time shared the 8-core host (7.9 on average over the 3647 s of the receiver's testbench runs), and `signoff/core.toml` ran beside them for its first 706 s, so the wall time is a little above the CPU time. The runs at ff, 105 C (fast_cold's sections at 105 C, 1.08 and 1.32 V) stand in rows of their own.
 
 .. list-table::
    :header-rows: 1
@@ -14,90 +14,90 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
      - fast_cold (s)
    * - regulation
      - 6 of 20 us and 2 of 26 us
-     - 2046
-     - 2155
-     - 1379
-     - 1334
+     - 2542
+     - 2569
+     - 1706
+     - 1808
    * - bits
      - 3 of 86 us
-     - 1651
-     - 1730
-     - 1579
-     - 1739
+     - 2060
+     - 2154
+     - 1906
+     - 2177
    * - rise
      - 2 of 28 us
-     - 481
-     - 488
-     - 370
-     - 448
+     - 507
+     - 532
+     - 501
+     - 571
    * - rise_wake
      - 2 of 24 us at fast_cold
-     -
-     -
-     -
-     - 282
+     - 
+     - 
+     - 
+     - 446
    * - release
      - 2 of 38 us
-     - 470
-     - 490
-     - 413
-     - 455
+     - 595
+     - 598
+     - 533
+     - 619
    * - startup
      - 1 of 22 us
-     - 93
-     - 93
-     - 89
-     - 90
+     - 118
+     - 120
+     - 112
+     - 112
    * - mismatch
      - 30 samples, each up to 26 us
-     -
-     - 1157
-     -
-     -
+     - 
+     - 1750
+     - 
+     - 
    * - askdet
      - 1
-     - 153
-     - 154
-     - 158
-     - 156
+     - 199
+     - 209
+     - 186
+     - 195
    * - peakdet
      - 1
-     - 95
-     - 95
-     - 96
-     - 96
+     - 126
+     - 129
+     - 123
+     - 126
    * - limgm, limgm_carrier
      - 1 each
-     - 223
-     - 219
-     - 150
-     - 218
+     - 343
+     - 307
+     - 202
+     - 327
    * - comparator
      - 1
-     - 48
-     - 52
-     - 48
-     - 48
+     - 69
+     - 72
+     - 70
+     - 62
    * - vga, vga_stage, cga, bias, stability
      - 1 each
-     - 102
-     - 107
-     - 83
-     - 105
+     - 151
+     - 162
+     - 117
+     - 147
    * - regulation at ff, 105 C
      - 4 of 40 us
      - 
      - 
      - 
-     - 822 (at fast_cold's sections)
+     - 1198 (at fast_cold's sections)
    * - limgm at ff, 105 C
      - 2
      - 
      - 
      - 
-     - 192 (at fast_cold's sections)
+     - 311 (at fast_cold's sections)
 
-The receiver's testbench runs summed to 23,978 s, and the `.ci/run` of commit f54b5da took 3605 s (60 minutes) with set-up, layout and tests: in `signoff/surga.toml` the testbench rows took 3032 s and its planted faults 162 s after them, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) took 602 s beside it. The rise_wake runs add 282 s, and a rise_window testbench, since folded into rise (the same runs apart from the window capacitor at the start), 1525 s, and the rows at ff, 105 C 1014 s. The run of commit 7410e09 took 3061 s with 22,500 s of receiver testbench runs, on a host that ran the testbenches that hold no LimGm (askdet, peakdet, comparator) about as fast as for this run, and 1.7 to 2.2 times faster than in the run of commit f5118e0, which took 5621 s with 40,700 s of receiver testbench runs, so that run says little about these. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
+The receiver's testbench runs summed to 28,869 s, and the `.ci/run` of commit fe10c2a took 3938 s (66 minutes) with set-up, layout and tests: in `signoff/surga.toml` the testbench rows took 3647 s and its planted faults 240 s after them, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) took 706 s beside it. The rise_wake runs add 446 s and the rows at ff, 105 C 1509 s. That day the host ran the testbenches that hold no LimGm (askdet, peakdet, comparator) about 1.3 times slower than for commit f54b5da (3605 s, with 23,978 s of receiver testbench runs, 1525 s of them in a rise_window testbench since folded into rise) and for commit 7410e09 (3061 s, with 22,500 s). The run of commit f5118e0 took 5621 s with 40,700 s of receiver testbench runs, on a host 1.7 to 2.2 times slower than for commit 7410e09, so that run says little about these. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
 
 What was done to cut it:
 

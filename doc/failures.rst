@@ -276,7 +276,7 @@ Rising step while the window is open
 
    The first version had a 1/1 um device on vpk, and the rise undershoot from the operating point at fast_cold grew from 0.909 to 0.946 dB, because vpk's fall slows with each um2 on it. With 0.5/0.5 um it reads 0.919 dB. Then (``signoff sim``, LimGm from its schematic) rise_wake reads 0.980 and 0.098 dB at fast_cold, rise_window at most 0.921 dB over the four corners with settle times of 3.1 to 9.1 us, the same figures as rise to 0.001 dB and 0.1 us, and at fast_cold and 0.5 mV a step 40 us after the supply ramp (a copy of the rise_wake run) 0.918 dB. A first version whose sense sank current from the capacitor while the window acted was not simulated: with vpk above the threshold it would have two operating points, one with the window open. The step 9 us after the ramp dips 0.06 dB deeper than the step from the operating point or at 40 us, with the window closed in all three; why was not probed.
 
-   In the clean-clone ``.ci/run`` of commit f54b5da rise_wake reads 0.978 and 0.097 dB at fast_cold, rise_window and rise at most 0.921 dB, the same runs apart from the window capacitor at the start, so the rise testbench now empties the capacitor itself and rise_window was dropped, and the bits testbench gives no errors at any corner, with the preamble from power-up 0.32 to 0.76 dB above the setpoint and the zero drift 0.35 to 0.79 dB, as before.
+   In the clean-clone ``.ci/run`` of commit f54b5da rise_wake reads 0.978 and 0.097 dB at fast_cold, rise_window and rise at most 0.921 dB, the same runs apart from the window capacitor at the start, so the rise testbench now empties the capacitor itself and rise_window was dropped. In the clean-clone ``.ci/run`` of commit fe10c2a, with that rise testbench, rise reads 0.914 dB and rise_wake 0.981 and 0.094 dB at fast_cold, and the bits testbench gives no errors at any corner, with the preamble from power-up 0.32 to 0.76 dB above the setpoint and the zero drift 0.35 to 0.79 dB, as before. The same decks on the same circuit read 0.003 to 0.007 dB apart in the two runs (rise_window 0.921 against rise 0.914 dB, rise_wake 0.978 against 0.981 dB); why was not probed.
 
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.
