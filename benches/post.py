@@ -19,8 +19,14 @@ BIT_TIME = 4e-6
 LATENCY = 1.0e-6
 EDGE = 20e-9
 RISE_STEP = 14e-6
-# 9 us after the supply ramp, while the acquisition window after power-up may still be open
-RISE_WAKE_STEP = 10e-6
+# Each rise record runs this long after its step
+RISE_AFTER = 14e-6
+# From power-up a step counts once the output stands within the regulation row's +/-2 dB
+# over the last few carrier periods, however soon after the ramp that is
+WAKE_REGULATED_DB = 2.0
+WAKE_REGULATED_SPAN = 0.4e-6
+# A 20 dB step lifts the output well above this within its first microsecond, before the loop acts
+STEP_SEEN_DB = 6.0
 RELEASE_STEP = 14e-6
 RELEASE_FIT = (4e-6, 24e-6)
 STILL_DB_PER_US = 0.005
@@ -30,7 +36,7 @@ QUIET_END = 16e-6
 IDLE_PROBE_V = 0.02e-3
 REPLICA_TOLERANCE_MV = 1.0
 IBIAS = 10e-6
-STOP = {"regulation": 20e-6, "bits": 86e-6, "rise": 28e-6, "rise_wake": 24e-6, "release": 38e-6, "startup": 22e-6}
+STOP = {"regulation": 20e-6, "bits": 86e-6, "rise": RISE_STEP + RISE_AFTER, "release": 38e-6, "startup": 22e-6}
 # Below 1 mV the last approach to the setpoint is slowest (slow_hot), so those regulation runs are longer
 LOW_INPUT_MV = 1
 LOW_INPUT_STOP = 26e-6
@@ -168,11 +174,20 @@ def acquired(stamps, level, step_time):
         raise MeasureError(f"output {before:.2f} dB from the setpoint before the step")
 
 
-def rise_figures(folder, name, step):
-    data = measure.read_wrdata(folder / f"{name}.dat", ["v(outp)", "v(outn)"], end=STOP[name])
-    stamps, _, level = output_levels(data)
-    acquired(stamps, level, step)
+def regulated(stamps, level, step_time):
+    """Refuse a step taken before the output stands within the regulation row's limit."""
+    chosen = (stamps >= step_time - WAKE_REGULATED_SPAN) & (stamps < step_time)
+    if not np.any(chosen):
+        raise MeasureError("no output before the step")
+    furthest = float(np.max(np.abs(level[chosen])))
+    if furthest > WAKE_REGULATED_DB:
+        raise MeasureError(f"output {furthest:.2f} dB from the setpoint before the step")
 
+
+def step_figures(stamps, level, step):
+    risen = (stamps >= step) & (stamps <= step + 1e-6)
+    if not np.any(risen) or float(np.max(level[risen])) < STEP_SEEN_DB:
+        raise MeasureError(f"no step seen: the output stays under {STEP_SEEN_DB:g} dB in the microsecond after {step * 1e6:g} us")
     # The CGA stays linear below +6 dB and LimGm clips above about +4 dB
     return {
         "settle_us": attempt(lambda: measure.settle_time(stamps, level, 1.0, step) * 1e6),
@@ -182,11 +197,21 @@ def rise_figures(folder, name, step):
 
 
 def rise(folder):
-    return rise_figures(folder, "rise", RISE_STEP)
+    data = measure.read_wrdata(folder / "rise.dat", ["v(outp)", "v(outn)"], end=STOP["rise"])
+    stamps, _, level = output_levels(data)
+    acquired(stamps, level, RISE_STEP)
+    return step_figures(stamps, level, RISE_STEP)
 
 
 def rise_wake(folder):
-    return rise_figures(folder, "rise_wake", RISE_WAKE_STEP)
+    """The step comes step_us after the start of the supply ramp, which the row sets."""
+    step = run_setting("SIGNOFF_STEP_US") * 1e-6
+    if step <= RAMP_END:
+        raise MeasureError(f"a step at {step * 1e6:g} us comes before the end of the supply ramp")
+    data = measure.read_wrdata(folder / "rise_wake.dat", ["v(outp)", "v(outn)"], end=step + RISE_AFTER)
+    stamps, _, level = output_levels(data)
+    regulated(stamps, level, step)
+    return step_figures(stamps, level, step)
 
 
 def release(folder):

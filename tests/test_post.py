@@ -297,44 +297,101 @@ def test_rise_refuses_a_step_before_acquisition(tmp_path):
         post.rise(tmp_path)
 
 
-def step_with_dip(step, dip_db, regulated_db=0.3):
-    """Regulated level, a 20 dB step, an attack at 12 dB/us down to a dip of dip_db below the
-    setpoint, then the regulated level again from 4 us after the step."""
+def step_with_dip(step, dip_db, regulated_db=0.3, before_db=None):
+    """Level before_db (else regulated_db), a 20 dB step, an attack at 12 dB/us down to a dip of
+    dip_db below the setpoint, then the regulated level again from 4 us after the step."""
+    before_db = regulated_db if before_db is None else before_db
     def amplitude(t):
         after = (t - step) / 1e-6
-        level = np.where(t < step, regulated_db, np.maximum(20.3 - 12 * after, -dip_db))
+        level = np.where(t < step, before_db, np.maximum(20.3 - 12 * after, -dip_db))
         level = np.where(after >= 4, regulated_db, level)
         return 0.150 * 10 ** (level / 20)
     return amplitude
 
 
-@pytest.mark.parametrize("bench, step", [("rise_wake", post.RISE_WAKE_STEP), ("rise", post.RISE_STEP)])
+WAKE_STEPS = (5.5e-6, 10e-6)
+
+
+def wake_record(folder, monkeypatch, step, level):
+    monkeypatch.setenv("SIGNOFF_STEP_US", f"{step * 1e6:g}")
+    write_output(folder, "rise_wake.dat", level, step + post.RISE_AFTER)
+
+
 @pytest.mark.parametrize("dip_db", [0.4, 2.5])
-def test_rise_step_benches_read_their_own_step(tmp_path, bench, step, dip_db):
-    write_output(tmp_path, f"{bench}.dat", step_with_dip(step, dip_db), post.STOP[bench])
-    figures = getattr(post, bench)(tmp_path)
+def test_rise_reads_its_step(tmp_path, dip_db):
+    write_output(tmp_path, "rise.dat", step_with_dip(post.RISE_STEP, dip_db), post.STOP["rise"])
+    figures = post.rise(tmp_path)
     assert figures["undershoot_db"] == pytest.approx(dip_db, abs=0.05)
     # Inside +/-1 dB once the attack has shed 19.3 dB, or only once the deeper dip ends
     assert figures["settle_us"] == pytest.approx(19.3 / 12 if dip_db < 1 else 4.0, abs=0.15)
 
 
-def test_rise_wake_step_is_not_the_rise_step(tmp_path):
-    # A record with its step at the rise testbench's 14 us is still rising at 10 us
-    write_output(tmp_path, "rise_wake.dat", step_with_dip(post.RISE_STEP, 0.4), post.STOP["rise_wake"])
-    assert post.RISE_WAKE_STEP < post.RISE_STEP
+@pytest.mark.parametrize("step", WAKE_STEPS)
+@pytest.mark.parametrize("dip_db", [0.4, 2.5])
+def test_rise_wake_reads_the_step_its_row_sets(tmp_path, monkeypatch, step, dip_db):
+    wake_record(tmp_path, monkeypatch, step, step_with_dip(step, dip_db, before_db=1.7))
     figures = post.rise_wake(tmp_path)
-    assert figures["settle_us"] == pytest.approx((post.RISE_STEP - post.RISE_WAKE_STEP) / 1e-6 + 19.3 / 12, abs=0.15)
+    assert figures["undershoot_db"] == pytest.approx(dip_db, abs=0.05)
+    assert figures["settle_us"] == pytest.approx(19.3 / 12 if dip_db < 1 else 4.0, abs=0.15)
 
 
-def test_rise_wake_refuses_a_step_before_acquisition(tmp_path):
-    level = acquisition(0.3, start_db=12.0, rate_db_per_us=1.0)
-    write_output(tmp_path, "rise_wake.dat", level, post.STOP["rise_wake"])
+@pytest.mark.parametrize("named, real", [WAKE_STEPS, WAKE_STEPS[::-1]])
+def test_rise_wake_refuses_a_step_not_where_its_row_sets_it(tmp_path, monkeypatch, named, real):
+    # The record's step comes at one time and the row names the other: regulated before the
+    # named time, but no step follows it
+    monkeypatch.setenv("SIGNOFF_STEP_US", f"{named * 1e6:g}")
+    write_output(tmp_path, "rise_wake.dat", step_with_dip(real, 0.4), max(named, real) + post.RISE_AFTER)
+    with pytest.raises(MeasureError, match="no step seen"):
+        post.rise_wake(tmp_path)
+
+
+def test_rise_refuses_a_record_without_its_step(tmp_path):
+    write_output(tmp_path, "rise.dat", step_with_dip(post.RISE_STEP + 4e-6, 0.4), post.STOP["rise"])
+    with pytest.raises(MeasureError, match="no step seen"):
+        post.rise(tmp_path)
+
+
+@pytest.mark.parametrize("before_db, refused", [(1.7, False), (-1.7, False), (2.5, True), (-2.5, True)])
+def test_rise_wake_needs_a_regulated_output_before_its_step(tmp_path, monkeypatch, before_db, refused):
+    step = WAKE_STEPS[0]
+    wake_record(tmp_path, monkeypatch, step, step_with_dip(step, 0.4, before_db=before_db))
+    if refused:
+        with pytest.raises(MeasureError, match="before the step"):
+            post.rise_wake(tmp_path)
+    else:
+        assert post.rise_wake(tmp_path)["undershoot_db"] == pytest.approx(0.4, abs=0.05)
+
+
+def test_rise_wake_refuses_a_step_before_acquisition(tmp_path, monkeypatch):
+    # 12 dB above the setpoint falling at 1 dB/us is still 6.5 dB high at 5.5 us
+    wake_record(tmp_path, monkeypatch, WAKE_STEPS[0], acquisition(0.3, start_db=12.0, rate_db_per_us=1.0))
     with pytest.raises(MeasureError, match="before the step"):
         post.rise_wake(tmp_path)
 
 
-def test_rise_wake_needs_its_own_record(tmp_path):
-    write_output(tmp_path, "rise.dat", step_with_dip(post.RISE_WAKE_STEP, 0.4), post.STOP["rise"])
+@pytest.mark.parametrize("setting", [None, "", "five", "0.5"])
+def test_rise_wake_needs_a_step_time_after_the_ramp(tmp_path, monkeypatch, setting):
+    write_output(tmp_path, "rise_wake.dat", step_with_dip(WAKE_STEPS[1], 0.4), WAKE_STEPS[1] + post.RISE_AFTER)
+    if setting is None:
+        monkeypatch.delenv("SIGNOFF_STEP_US", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_STEP_US", setting)
+    with pytest.raises(MeasureError):
+        post.rise_wake(tmp_path)
+
+
+def test_rise_wake_needs_its_whole_record(tmp_path, monkeypatch):
+    step = WAKE_STEPS[0]
+    # a record that ends 4 us after its step
+    monkeypatch.setenv("SIGNOFF_STEP_US", "5.5")
+    write_output(tmp_path, "rise_wake.dat", step_with_dip(step, 0.4), step + 4e-6)
+    with pytest.raises(MeasureError):
+        post.rise_wake(tmp_path)
+
+
+def test_rise_wake_needs_its_own_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_STEP_US", "10")
+    write_output(tmp_path, "rise.dat", step_with_dip(WAKE_STEPS[1], 0.4), post.STOP["rise"])
     with pytest.raises(MeasureError):
         post.rise_wake(tmp_path)
 
