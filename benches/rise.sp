@@ -5,10 +5,11 @@
 .param preset_mv = {from_mv}
 .include benches/preset.spice
 
-* the window capacitor is held at vss until 0.1 us, through the same gate as vst, so the step
-* meets whatever the window leaves open once the receiver is regulated (with no signal the
-* window stays open 20 to 30 us after power-up)
+* the window capacitor and the window's arm capacitor are held at vss until 0.1 us, through the
+* same gate as vst, so the window opens and acts as at power-up, and the step meets whatever it
+* leaves open once the receiver is regulated
 swindow xdut.xcore.xlimgm.tmr 0 presetgate 0 presetswitch
+swindowarm xdut.xcore.xlimgm.ac 0 presetgate 0 presetswitch
 
 vsup vdd 0 {vdd}
 venv env 0 pwl(0 {from_mv * 1e-3} 14u {from_mv * 1e-3} 14.02u {from_mv * 10e-3} 60u {from_mv * 10e-3})

@@ -222,3 +222,8 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - blocks rise_undershoot
      - A close sense on vpk and vset fills the window capacitor after acquisition.
      - ``rise_wake``, ``rise``
+   * - 43
+     - The window closed up to 2 us after the output came within 2 dB, so a step then met twice I_att.
+     - blocks rise_undershoot
+     - An armed fast close, a snap on the window capacitor, a smaller vpk device.
+     - ``rise_early``, ``rise_wake``, ``rise``

@@ -577,7 +577,7 @@ set quiet {}
 # unit, and the mirror banks of the release chain and the trim interleave their units.
 
 draw limgm {
-    {*res XCVC XCDK}
+    {*res XCVC XCDK XCAC}
     {dummy:XMT0 XMT0 XMD0 XMT1 XMD1 XMK0 XMD2 XMT2 XMD3 XMT3 dummy:XMT0 XMTH2 XMK1 XMF0 XMF1 XMCN0 XMCN1}
     {dummy:XMEA_1 XMEA_1 XMEB_1 XMEB_2 XMEA_2 dummy:XMEA_1 XMTC XMK1C XMKC XMFC XMCNC}
     {XMRD0 XMRD1 XMRD2 XMRO XMRD3 XMRD4 XMRD5 XMRD6 XMTD}

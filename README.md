@@ -1,6 +1,6 @@
 # Surga
 
-Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, and for the first 20 to 30 us after power-up an output more than 5 to 6 dB above the setpoint adds one more I_att, so a strong preamble is acquired well inside its 20 us. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
+Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, and from power-up an output more than 5 to 6 dB above the setpoint adds one more I_att, so a strong preamble is acquired well inside its 20 us; this acquisition window ends as the output first comes down under that level, before it comes within 2 dB of the setpoint, or with no signal 12 to 38 us after power-up. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
 
 ```
             ictl1            ictl2
@@ -20,7 +20,7 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit fe10c2a (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold, and for the rows marked ff, 105 C with fast_cold's sections at 105 C and 1.08 and 1.32 V). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits, startup and rise_wake testbenches start from a supply ramp, so they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed, except rise, which empties the window's capacitor at its start; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
+The figures below come from one whole `.ci/run` on a clean clone of commit fe10c2a (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold, and for the rows marked ff, 105 C with fast_cold's sections at 105 C and 1.08 and 1.32 V). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits, startup and rise_wake testbenches start from a supply ramp, so they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed, except rise, which empties the window's capacitor and its arm capacitor at its start; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
