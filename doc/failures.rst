@@ -281,9 +281,9 @@ Rising step while the window is open
 Rising step while the window is closing
    With the close sense alone the window still stood open for 1 to 2 us after the output had first come within 2 dB of the setpoint. From power-up at fast_cold and 0.5 mV, vpk came under the window's threshold at 4.1 us, but the sense then filled the window capacitor from 0.29 V at about 0.35 V/us, and the window switch turns off only as tmr nears 1 V, so at 5.5 us tmr stood at 0.71 V and a 20 dB step put the window back on: the output dipped 2.86 dB under the setpoint (the rise_early case, a step 4.5 us after the supply ramp, ``signoff sim`` of rise_wake at step_us 5.5 at commit 76f95d8, LimGm from its schematic, the peak detector and storage unit extracted; the same run with LimGm's nodes saved). rise_wake puts its step 9 us after the ramp and rise 10 us after its acquisition, both after the window had closed. A larger close current alone would also fill the capacitor while vpk rises through vset after the power-up hold: in those runs that rise alone added 0.17 V (slow_cold) to 0.37 V (slow_hot) to tmr.
 
-   Four changes were made, each simulated as a copy of a ``signoff sim`` run folder with LimGm's schematic swapped in. (1) A snap: an inverter on tmr (MLI, MLJ) and a pull-up MLU, so once tmr passes the trip the window switch is off within about 0.2 us instead of along a 0.3 to 1 V ramp, and the timer halved to u0/10 (MDK2 in series with MDK). The first netlist of this change named the node between MDK and MDK2 tk, a net LimGm already had (its input pair's tail), so the timer fed that tail, and rise at fast_cold read 0.837 dB against 0.914 dB with MDK alone; runs with each new part left out in turn found it, the node is now tmk, and no figure from those runs is kept. (2) An armed fast close: MLV copies the window's share into a 0.1 pF capacitor CAC, which, once the window has acted, lets MLF (eight times MLP) fill CDK through MLG, so tmr reaches the trip a few tenths of a microsecond after the window's share falls under the sense's. With (1) and (2) (trip 0.41 to 0.48 V) the window closed at 4.7 us and the case dipped 1.008 dB, with the window closed 0.8 us before the step; the dip with I_att alone moved between 0.92 and 1.01 dB with the step's time, 1.009 dB at 6.0 us and 0.926 dB at 8.0 us. (3) The window pair's vpk device, 2/1 um, slowed vpk's fall after every step. It is now 0.5/0.5 um, with its 32 vset-side units of the same size, so the threshold falls by 5 to 10 mV (DC sweeps of the pair alone); with 0.5/0.5 um against eight 4/1 um units it rose by 28 to 55 mV, from the narrow device's higher threshold voltage. The case then read 0.969 dB and rise 0.882 dB. (4) In the bits testbench at slow_hot and 50 mV the preamble then ended 0.84 dB above the setpoint, against at most 0.62 dB at 50 mV in the clean-clone ``.ci/run`` of commit fe10c2a: the output stays clipped at +14.6 dB until 8 us there, the sense had left tmr at 0.31 V after vpk rose through vset, and the timer reached the 0.41 V trip at 8 us while the window still acted in full (the run stopped at 24 us with the window's nodes saved; with the close sense alone the window acted until about 12 us). The sense's own output MLM was halved to u0 and the trip raised to 0.47 to 0.60 V (MLI 0.5/3 um, MLJ 0.5/1 um); the window there now acts until 11.5 us and the preamble reads 0.62 dB.
+   Five changes were made, each simulated as a copy of a ``signoff sim`` run folder with LimGm's schematic swapped in. (1) A snap: an inverter on tmr (MLI, MLJ) and a pull-up MLU, so once tmr passes the trip the window switch turns off within a few tenths of a microsecond instead of along a 0.3 to 1 V ramp, and the timer halved to u0/10 (MDK2 in series with MDK). The first netlist of this change named the node between MDK and MDK2 tk, a net LimGm already had (its input pair's tail), so the timer fed that tail, and rise at fast_cold read 0.837 dB against 0.914 dB with MDK alone; runs with each new part left out in turn found it, the node is now tmk, and no figure from those runs is kept. (2) An armed fast close: MLV copies the window's share into a 0.1 pF capacitor CAC, which, once the window has acted, lets MLF (eight times MLP) fill CDK through MLG, so tmr reaches the trip a few tenths of a microsecond after the window's share falls under the sense's. With (1) and (2) (trip 0.41 to 0.48 V) the window closed at 4.7 us and the case dipped 1.008 dB, with the window closed 0.8 us before the step; the dip with I_att alone moved between 0.92 and 1.01 dB with the step's time, 1.009 dB at 6.0 us and 0.926 dB at 8.0 us. (3) The window pair's vpk device, 2/1 um, slowed vpk's fall after every step. It is now 0.5/0.5 um, with its 32 vset-side units of the same size, so the threshold falls by 5 to 10 mV (DC sweeps of the pair alone); with 0.5/0.5 um against eight 4/1 um units it rose by 28 to 55 mV, from the narrow device's higher threshold voltage. The case then read 0.969 dB and rise 0.882 dB. (4) In the bits testbench at slow_hot and 50 mV the preamble then ended 0.84 dB above the setpoint, against at most 0.62 dB at 50 mV in the clean-clone ``.ci/run`` of commit fe10c2a: the output stays clipped at +14.6 dB until 8 us there, the sense had left tmr at 0.31 V after vpk rose through vset, and the timer reached the 0.41 V trip at 8 us while the window still acted in full (the run stopped at 24 us with the window's nodes saved; with the close sense alone the window acted until about 12 us). The sense's own output MLM was halved to u0 and the trip raised to 0.47 to 0.60 V (MLI 0.5/3 um, MLJ 0.5/1 um); the window there now acts until 11.5 us and the preamble reads 0.62 dB. (5) In the clean-clone ``.ci/run`` of commit b62b77a every row that held before still held, and rise_early read 0.964 dB, but the startup row failed at slow_hot, 11.18 us against 5 us: with no signal the window there ends at 12.2 us, inside the 16 us over which the testbench reads the supply current, and MLU, 0.5/0.5 um (48 uA into CDK at 0.5 V in a DC run at ff, -40 C), charged CDK fast enough to move the supply current by 2.02%. MLU is now 0.5/8 um (3.3 uA there), and the inverter 0.5/6 and 0.5/2 um, the same trip with half the crossing current; the startup testbench at slow_hot then reads 3.81 us, with the supply current within 0.64% of its final value from 5 us on.
 
-   With all four, from 0.5 mV at fast_cold the window closes at 4.65 us and the output first comes within 2 dB of the setpoint at about 4.9 us; the dip reads 0.969 dB with the step at 5.5 us (rise_early) and at 6.0 us, and 0.883 dB in rise. At tt, slow_cold and slow_hot the window closes at about 4.5, 7.3 and 4.5 us, while the output stands about 5, 3 and 6.5 dB above the setpoint, and the output comes within 2 dB at 7.0, 8.6 and 10.1 us; the levels at 9 and 13.9 us are within 0.04 dB of those with the close sense alone, so the window's last, weak microseconds added little to the acquisition. With no signal the window ends 21 us (tt), 26 us (fast_cold), 38 us (slow_cold) and 12 us (slow_hot) after power-up; at slow_hot vpk stands only 100 mV under vset and the close sense's share at 105 C fills CDK at about 50 mV/us. All of these are copies of ``signoff sim`` run folders, LimGm from its schematic, the peak detector and storage unit extracted. The rise testbench now empties the arm capacitor as well as the window capacitor at its start, since from the operating point CAC stands charged and the window would close at once.
+   With all five, from 0.5 mV at fast_cold tmr passes the trip at 4.7 us and the window switch is off (tmr above 1 V) by about 4.85 us, as the output first comes within 2 dB of the setpoint (2.14 dB at 4.8 us, 1.76 dB at 4.9 us), with the window's share already down since 4.4 us; rise_early reads 0.968 dB, rise_wake 0.923 dB and rise 0.881 dB (``signoff sim``). The other figures of this paragraph were read before change (5): with (1) to (4) rise_early read 0.969 dB with the step at 5.5 and 6.0 us. At tt, slow_cold and slow_hot the window closes at about 4.5, 7.3 and 4.5 us, while the output stands about 5, 3 and 6.5 dB above the setpoint, and the output comes within 2 dB at 7.0, 8.6 and 10.1 us; the levels at 9 and 13.9 us are within 0.04 dB of those with the close sense alone, so the window's last, weak microseconds added little to the acquisition. With no signal the window ends 21 us (tt), 26 us (fast_cold), 38 us (slow_cold) and 12 us (slow_hot) after power-up; at slow_hot vpk stands only 100 mV under vset and the close sense's share at 105 C fills CDK at about 50 mV/us. All of these are copies of ``signoff sim`` run folders, LimGm from its schematic, the peak detector and storage unit extracted. The rise testbench now empties the arm capacitor as well as the window capacitor at its start, since from the operating point CAC stands charged and the window would close at once.
 
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.
