@@ -99,6 +99,8 @@ Each figure is the wall time in seconds of the runs that a testbench's rows ask 
 
 The receiver's testbench runs summed to 28,869 s, and the `.ci/run` of commit fe10c2a took 3938 s (66 minutes) with set-up, layout and tests: in `signoff/surga.toml` the testbench rows took 3647 s and its planted faults 240 s after them, and `signoff/core.toml` (DRC and LVS of the three cells, their extraction, and the peak detector, LimGm reference and storage unit testbenches at four corners) took 706 s beside it. The rise_wake runs add 446 s and the rows at ff, 105 C 1509 s. That day the host ran the testbenches that hold no LimGm (askdet, peakdet, comparator) about 1.3 times slower than for commit f54b5da (3605 s, with 23,978 s of receiver testbench runs, 1525 s of them in a rise_window testbench since folded into rise) and for commit 7410e09 (3061 s, with 22,500 s). The run of commit f5118e0 took 5621 s with 40,700 s of receiver testbench runs, on a host 1.7 to 2.2 times slower than for commit 7410e09, so that run says little about these. The clean-clone run of commit 265746d, before the shorter regulation, rise and mismatch runs, took 5299 s, and that of commit 767af08, with two more bits transients per corner and the core's configuration after the receiver's, reached the end of `signoff/surga.toml` after 5894 s. CI's own host has been both faster and slower than the one of these runs: commit 0bd8dfd took 105.2 minutes in a clean clone here and 5509 s in CI, while commit 50e31eb ran past CI's 7200 s, in the receiver's planted faults, which end its configuration.
 
+The clean-clone `.ci/run` of commit ecdf76c took 3161 s (53 minutes): the testbench rows of `signoff/surga.toml` 2884 s and its planted faults 238 s, with `signoff/core.toml` (560 s) beside them. Its testbench runs summed to 22,566 s, read the same way; rise_wake, now three runs at fast_cold (steps 4.5 and 9 us after the ramp), took 494 s. The table above is from commit fe10c2a and was not redone.
+
 What was done to cut it:
 
 - The bits testbench runs one 86 us transient per amplitude: 0x0A6B, which begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Before, 0.5 and 50 mV sent both words, each from its own supply ramp, so a corner took five transients instead of three. Every figure of a run is read from the word it sends.

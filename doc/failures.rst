@@ -285,6 +285,8 @@ Rising step while the window is closing
 
    With all five, from 0.5 mV at fast_cold tmr passes the trip at 4.7 us and the window switch is off (tmr above 1 V) by about 4.85 us, as the output first comes within 2 dB of the setpoint (2.14 dB at 4.8 us, 1.76 dB at 4.9 us), with the window's share already down since 4.4 us; rise_early reads 0.968 dB, rise_wake 0.923 dB and rise 0.881 dB (``signoff sim``). The other figures of this paragraph were read before change (5): with (1) to (4) rise_early read 0.969 dB with the step at 5.5 and 6.0 us. At tt, slow_cold and slow_hot the window closes at about 4.5, 7.3 and 4.5 us, while the output stands about 5, 3 and 6.5 dB above the setpoint, and the output comes within 2 dB at 7.0, 8.6 and 10.1 us; the levels at 9 and 13.9 us are within 0.04 dB of those with the close sense alone, so the window's last, weak microseconds added little to the acquisition. With no signal the window ends 21 us (tt), 26 us (fast_cold), 38 us (slow_cold) and 12 us (slow_hot) after power-up; at slow_hot vpk stands only 100 mV under vset and the close sense's share at 105 C fills CDK at about 50 mV/us. All of these are copies of ``signoff sim`` run folders, LimGm from its schematic, the peak detector and storage unit extracted. The rise testbench now empties the arm capacitor as well as the window capacitor at its start, since from the operating point CAC stands charged and the window would close at once.
 
+   In the clean-clone ``.ci/run`` of commit ecdf76c, at fast_cold from 0.5 mV, rise_early reads 0.968 dB and 4.7 us, rise_wake 0.923 dB and rise 0.882 dB; the startup row reads at most 4.29 us (slow_cold, as before) and the bits testbench gives no errors at the four corners, with the preamble 0.32 to 0.76 dB above the setpoint and the zero drift 0.35 to 0.79 dB. Every row that held in the run of commit fe10c2a still holds.
+
 Approach near the setpoint
    After the attack the output approaches its final level with the loop's linear time constant, (C1 + C2) / (Gm vpk k / 8.686), about 2 us at tt and 2.5 us at slow_cold. At slow_hot a slower part was left, and the 20 mV and 50 mV runs still moved -0.0056 and -0.0087 dB/us at 36 us, so the regulation testbench refused them. A 60 us run at slow_hot and 50 mV with the loop's nodes saved and an ammeter in series with the storage unit showed vref, vcm, vset, the coupling bias levels, iptat, LimGm's clamp string, the CGA's loop and the peak detector's timer all steady by 28 us. Only vst, vpk and LimGm's rectifier node c kept moving. The current into the storage unit fell from -6.2 nA at 30 us to -0.16 nA at 50 us with a time constant that grew from 3.6 us to 6.5 us, as the output's did, and the ratio of its change to the change of vpk fell from 5.0 uS to 2.5 uS, against 9.7 uS in LimGm's linear range. The loop had become four times slower near its equilibrium, because LimGm's transconductance there had fallen (see LimGm, Fold mirror cascode at the release current). The same receiver run with an ideal current copy in place of MNM and MNMC settled to -0.0029 dB/us at 36 us.
 

@@ -1,6 +1,6 @@
 # Surga
 
-Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, and from power-up an output more than 5 to 6 dB above the setpoint adds one more I_att, so a strong preamble is acquired well inside its 20 us; this acquisition window ends as the output first comes down under that level, before it comes within 2 dB of the setpoint, or with no signal 12 to 38 us after power-up. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
+Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, and from power-up an output more than 5 to 6 dB above the setpoint adds one more I_att, so a strong preamble is acquired well inside its 20 us; this acquisition window ends once the output has come down under that level, by the time it first comes within 2 dB of the setpoint, or with no signal 12 to 38 us after power-up. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
 
 ```
             ictl1            ictl2
@@ -20,11 +20,11 @@ inn --||--                               |
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit fe10c2a (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold, and for the rows marked ff, 105 C with fast_cold's sections at 105 C and 1.08 and 1.32 V). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits, startup and rise_wake testbenches start from a supply ramp, so they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed, except rise, which empties the window's capacitor and its arm capacitor at its start; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
+The figures below come from one whole `.ci/run` on a clean clone of commit ecdf76c (`signoff run signoff/surga.toml` at tt, slow_cold, slow_hot and fast_cold, and for the rows marked ff, 105 C with fast_cold's sections at 105 C and 1.08 and 1.32 V). The peak detector (its parallel devices merged) and the storage unit are simulated from their extracted layouts (capacitance only), LimGm and the other cells from their schematics with estimated wire loads (see Layout). Each row shows the worst figure over the four corners. What misses, and why, is listed in `signoff/pending`. The bits, startup and rise_wake testbenches start from a supply ramp, so they see LimGm's acquisition window, which every testbench that starts from its operating point finds closed, except rise, which empties the window's capacitor and its arm capacitor at its start; the window has no block-level row of its own. The bits testbench sends 0x0A6B, a word that begins with its four zeros, at 0.5 and 50 mV, and 0xB0B9 at 5 mV. Regulation, rise and release first bisect vst on the receiver's small-signal gain at their own corner for a one 9 dB above the setpoint, hold vst there until 0.1 us, and let the attack set the level.
 
 | row | testbench | worst over the four corners | limit | met |
 |---|---|---|---|---|
-| regulation | regulation, 0.5 to 50 mV | 0.76 dB at slow_cold, 0.5 mV (0.32 to 0.76 dB) | within 2 dB | yes |
+| regulation | regulation, 0.5 to 50 mV | 0.75 dB at slow_cold, 0.5 mV (0.32 to 0.75 dB) | within 2 dB | yes |
 | regulation_hot (own) | regulation at ff, 105 C, 1.08 and 1.32 V, 0.5 and 50 mV, 40 us runs | 0.32 dB at 1.08 V, 0.5 mV (0.19 to 0.32 dB) | within 2 dB | yes |
 | low_input (stretch) | regulation, 0.2 mV | 0.42 to 0.76 dB at tt, slow_cold and fast_cold; no figure at slow_hot, where no vst gives 9 dB, the run starts from the maximum-gain clamp 2.2 dB above its final level and still falls by 0.0166 dB/us at 26 us, so the testbench refuses it | within 2 dB | not measured |
 | function_tt, function | bits, 5 mV | 0 errors | 0 | yes |
@@ -32,9 +32,10 @@ The figures below come from one whole `.ci/run` on a clean clone of commit fe10c
 | zero_drift | bits, 0.5 and 50 mV | 0.79 dB at fast_cold, 50 mV, across the leading zeros of 0x0A6B (0.35 to 0.79 dB) | at most 1 dB | yes |
 | power, power_low | bits; startup for no input | 0.73 mW at tt over the data word; 0.90 mW with no input (vst at the top clamp, startup run at tt, supply current over 13 to 16 us with the 10 uA into ibias) | at most 1.2 mW (0.8 mW) | power yes; power_low yes over the data word, not with no input |
 | rise_settle | rise, window capacitor emptied at the start | 9.1 us at slow_hot, 0.5 mV | at most 30 us | yes |
-| rise_undershoot | rise | 0.91 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
-| rise_wake_settle, rise_wake_undershoot (own) | rise_wake at fast_cold, step 9 us after the supply ramp | 4.0 us, 0.98 dB, from 0.5 mV | at most 30 us, 1 dB | yes |
-| attack | rise | 2.83 dB/us at slow_cold | at least 1 dB/us | yes |
+| rise_undershoot | rise | 0.88 dB at fast_cold, 0.5 mV | at most 1 dB | yes |
+| rise_wake_settle, rise_wake_undershoot (own) | rise_wake at fast_cold, step 9 us after the supply ramp | 4.0 us, 0.92 dB, from 0.5 mV | at most 30 us, 1 dB | yes |
+| rise_early_settle, rise_early_undershoot (own) | rise_wake at fast_cold, step 4.5 us after the supply ramp | 4.7 us, 0.97 dB, from 0.5 mV | at most 30 us, 1 dB | yes |
+| attack | rise | 2.84 dB/us at slow_cold | at least 1 dB/us | yes |
 | release | release, from 5 and 50 mV | 0.0344 to 0.0600 dB/us | 0.032 to 0.0625 dB/us | yes |
 | mismatch | mismatch, 30 samples at slow_cold | 1.49 dB, 10 of 30 outside (0.0063 to 1.49 dB) | at most 1 dB | no |
 | startup, idle_gain (own) | startup | supply current and CGA replica settled 4.29 us after a 1 us ramp (no signal); idle gap 0.45 dB, both at slow_cold | at most 5 us, within 1 dB | yes |
@@ -69,7 +70,7 @@ The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `
 
 ## CPU time
 
-The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 29,000 CPU seconds, and a clean-clone `.ci/run` of commit fe10c2a took 66 minutes on 8 cores, with `signoff/core.toml` (706 s, mostly serial steps) run beside the receiver's configuration, on a day when the host ran the testbenches that hold no LimGm about 1.3 times slower than for commits f54b5da (60 minutes) and 7410e09 (51 minutes). The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
+The CPU time of each testbench at each corner is in `doc/cpu_time.rst`. The receiver's testbench runs took about 23,000 CPU seconds, and a clean-clone `.ci/run` of commit ecdf76c took 53 minutes on 8 cores, with `signoff/core.toml` (560 s, mostly serial steps) run beside the receiver's configuration; that of commit fe10c2a took 66 minutes, with about 29,000 CPU seconds of testbench runs, on a day when the host ran the testbenches that hold no LimGm about 1.3 times slower than for commits f54b5da (60 minutes) and 7410e09 (51 minutes). The budget is 10,000 CPU seconds, CI aims at 30 minutes and stops at 120 (see `signoff/pending`).
 
 ## Getting started
 
