@@ -1,6 +1,6 @@
 # Surga
 
-Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, and from power-up an output more than 5 to 6 dB above the setpoint adds one more I_att, so a strong preamble is acquired well inside its 20 us; this acquisition window ends once the output has come down under that level, by the time it first comes within 2 dB of the setpoint, or with no signal 12 to 38 us after power-up. A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
+Surga is a 10 MHz ASK IF receiver macro for automotive keyless-entry and tyre-pressure radios on IHP SG13G2 lv devices. It holds its output at 150 mV peak differential over a 40 dB input range (0.5 to 50 mV peak differential) from a single 1.2 V supply, and slices the regulated IF into data bits. A two-stage exponential VGA and a replica-biased CGA carry the signal. A feed-forward differential peak detector reads the CGA output, and the current-limited transconductor LimGm charges the storage unit (C1, Rz, C2) with a clipped current, fast when the output is too large (attack) and about 100 times slower when it is too small (release). Near maximum gain, where the gain law flattens, a second sink multiplies the clipped attack, and from power-up an output more than 5 to 6 dB above the setpoint adds one more I_att, so a strong preamble is acquired well inside its 20 us; this acquisition window ends once the output has come down under that level, by the time it first comes within 2 dB of the setpoint, or, with no signal, on its timer (see Acquisition window and the notes after it in `doc/failures.rst`). A rectifying gm-C ASK detector and a hysteresis comparator recover the bits.
 
 ```
             ictl1            ictl2
