@@ -575,11 +575,22 @@ set quiet {}
 # LimGm and its control generator. The input pair is drawn in halves, ABBA between
 # dummies; the attack and release units of the PTAT mirror alternate about the release
 # unit, and the mirror banks of the release chain and the trim interleave their units.
+# Every other gate on vpk (the window pair's MDA, the close sense's MLA and the top sink's
+# sense MHN) sits in the input pair's row, so vpk is one short track: wiring on vpk slows
+# its fall at the end of an attack and deepens a rising step's dip (doc/failures.rst).
+# The acquisition window's other devices follow in three rows of their own (the window
+# pair's vset units between their tails, the mirror NMOS, the mirror PMOS), so that the
+# sense's mirror nodes carry little wiring for the supply ramp to charge through the
+# mirrors into the window capacitor.
 
 draw limgm {
     {*res XCVC XCDK XCAC}
     {dummy:XMT0 XMT0 XMD0 XMT1 XMD1 XMK0 XMD2 XMT2 XMD3 XMT3 dummy:XMT0 XMTH2 XMK1 XMF0 XMF1 XMCN0 XMCN1}
-    {dummy:XMEA_1 XMEA_1 XMEB_1 XMEB_2 XMEA_2 dummy:XMEA_1 XMTC XMK1C XMKC XMFC XMCNC}
+    {dummy:XMEA_1 XMEA_1 XMEB_1 XMEB_2 XMEA_2 dummy:XMEA_1 XMDA XMLA XMHN XMTC XMK1C XMKC XMFC XMCNC}
+    {XMDT0 XMDT1 XMDB0 XMDB1 XMDB2 XMDB3 XMDB4 XMDB5 XMDB6 XMDB7 XMDB8 XMDB9 XMDB10 XMDB11 XMDB12 XMDB13 XMDB14 XMDB15
+     XMDB16 XMDB17 XMDB18 XMDB19 XMDB20 XMDB21 XMDB22 XMDB23 XMDB24 XMDB25 XMDB26 XMDB27 XMDB28 XMDB29 XMDB30 XMDB31 XMDT2 XMDT3 XMLT XMLB}
+    {XMDD0 XMDD1 XMDS0 XMDS1 XMDS2 XMDW XMLS0 XMLS1 XMLI XMLG}
+    {XMDEN XMDYC XMLP XMLM XMLQ XMLR XMLV XMLF0 XMLF1 XMLF2 XMLF3 XMDK XMDK2 XMLJ XMLU}
     {XMRD0 XMRD1 XMRD2 XMRO XMRD3 XMRD4 XMRD5 XMRD6 XMTD}
     {XMU0 XMU10 XMU20 XMU21 XMUB0 XMUB1 XMUB2 XMUB3 XMU22 XMU23 XMU11}
     {*nmos}
