@@ -227,3 +227,13 @@ The plan was reviewed before circuit work by reviewers who had not written it, w
      - blocks rise_undershoot
      - An armed fast close, a snap on the window capacitor, a smaller vpk device.
      - ``rise_early``, ``rise_wake``, ``rise``
+   * - 44
+     - LimGm's layout gave vpk 46 fF of wiring, so the drawn core's rising step dipped 1.37 to 1.39 dB at fast_cold.
+     - blocks rise_undershoot
+     - Every gate on vpk drawn in the input pair's row: 15 fF.
+     - ``rise_wake`` (drawn core)
+   * - 45
+     - Wiring on the window sense's mirror nodes charged the window while the supply ramped, closing it early.
+     - blocks zero_drift
+     - The window's devices drawn in three rows of their own beside the input pair.
+     - ``bits`` (drawn core)

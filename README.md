@@ -64,7 +64,7 @@ The rows judged on the receiver model (fall_overshoot, fall_settle, yield, agc_s
 
 ## Layout
 
-The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only); the peak detector's netlist is Magic's extraction with its parallel fingers and units merged into one device each (`make extracted`), which signoff matches against the schematic. LimGm met every one of its rows from its extracted layout at commit 98317ff (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners), before its top-region sink and its acquisition window were added; the layout with them passes DRC and LVS, but its rows have not been read from it since. The receiver still simulates LimGm from its schematic: Magic's extracted netlist of it made every receiver run 43% slower, and the merged extraction has not been tried on it (see `signoff/pending`). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
+The core (peak detector, storage unit and LimGm) is drawn by one Magic script, `layout/core.tcl`, with the input pairs in common centroid between dummies, the attack and release units interdigitated, and C1 and C2 as MIM units. The peak detector's load, follower and gain-stage nets keep a free track and a free spine column on either side, and every device with an even finger count has its drain on the shared inner strips. All three cells have zero DRC errors in the kit's KLayout deck and match LVS. The receiver's testbenches simulate the peak detector and the storage unit from their extracted layouts (capacitance only); the peak detector's netlist is Magic's extraction with its parallel fingers and units merged into one device each (`make extracted`), which signoff matches against the schematic. LimGm met every one of its block rows from its extracted layout at commit 98317ff (`signoff sim` of the limgm and limgm_carrier testbenches at the four corners), before its top-region sink and its acquisition window were added; the layout with them passes DRC and LVS, but its block rows have not been read from it since. Every gate on vpk sits in the input pair's row, and the acquisition window's other devices in three rows of their own, so vpk carries 15 fF of wiring and the window sense's mirror nodes 19 to 43 fF (`signoff extract` at commit 60e8e74). The receiver's configuration still simulates LimGm from its schematic: Magic's extracted netlist of it made every receiver run 43% slower, and the merged extraction has not been tried on it (see `signoff/pending`). `signoff/core.toml` runs the whole receiver with the drawn core (LimGm too) for two rows: a 20 dB rising step from 0.5 mV 4.5 and 9 us after the supply ramp at fast_cold dips 0.941 and 0.935 dB, against at most 1 dB, and 0x0A6B from power-up at slow_hot and 50 mV drifts 0.641 dB across its zeros, against under 1 dB (`signoff sim` at commit 60e8e74). From its extracted layout the peak detector reads -1.51% peak error at tt, -4.38% at slow_cold, -1.67% at slow_hot and -0.16% at fast_cold (`signoff sim` of the peakdet testbench with `signoff/core.toml` at commit 0c0c702), against -1.25% at slow_cold on the schematic, because its rectifier's load nets sit behind 40 kohm and the wiring adds 30 to 45 fF to them.
 
 ![Core layout](doc/plots/core_layout.png)
 
