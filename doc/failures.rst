@@ -406,4 +406,4 @@ A rising step's dip from the wiring on vpk
    With the whole drawn core in the receiver (``signoff/core.toml``, LimGm as Magic extracts it), a 20 dB rising step from 0.5 mV at fast_cold dipped 1.370 dB when it came 4.5 us after the supply ramp and 1.394 dB 9 us after it (``signoff sim`` of the rise_wake testbench, layout of commit 5f922fe), against 0.97 and 0.92 dB with LimGm's schematic. vpk carried 46 fF of wiring (14 fF to ground, 10 fF to vset, 9 fF to vcn, 6 fF to pcn): the layout script's automatic NMOS rows had put the window pair's MDA, the top sink's MHN and the close sense's MLA 17 to 47 um above the input pair, so vpk ran on a long spine beside other nets' spines. A first layout put the window's devices in three rows of their own just above the input pair, with MDA among its 32 vset units: vpk fell to 33 fF and the dips to 1.148 and 1.125 dB. In a copy of that 4.5 us run folder, deleting the 33 fF of vpk's extracted capacitance gave 0.703 dB, deleting every capacitor of LimGm 0.947 dB, deleting vset's 0.995 dB, and the same run with the receiver configuration's rshunt option 1.143 dB, so vpk's wiring was the cause. MDA, MLA and MHN now sit in the input pair's row, so every gate on vpk shares one short track: 14.8 fF (10.3 fF to ground, 2.8 fF to vset), and the dips read 0.941 and 0.935 dB (``signoff sim``, same testbench, commit 60e8e74's layout). In a copy of that 4.5 us run with LimGm's nodes saved, the window capacitor stands at 0.24 V at 4.5 us, 0.55 V at 5.0 us and 1.25 V at 5.4 us, so the window is shut before the step, and vpk settles to 0.803 V after it.
 
 The window closed early from its mirror nodes' wiring
-   With the drawn core in the receiver, 0x0A6B from power-up at slow_hot and 50 mV drifted 1.567 dB across its four zeros and the preamble ended 2.00 dB above the setpoint (``signoff sim`` of the bits testbench with ``signoff/core.toml``, layout of commit 5f922fe), against 0.61 and 0.62 dB with LimGm's schematic. The window sense's mirror nodes ran between the automatic NMOS rows and the PMOS rows near the top of the cell, and carried 62 fF (wq, 18 fF to ground and 17 fF to vst), 78 fF (wd) and 101 fF (dz). The current that charges them while the supply ramps comes through the diodes MLQ and MLP, so MLV copies it into the arm capacitor and MLM into the window capacitor, and the fast close then ended the window while the output was still high. With the window's devices in three rows of their own beside the input pair (the vset units with the tails, the mirror NMOS, the mirror PMOS), wq carries 19.4 fF, wd 34.3 fF and dz 42.8 fF, and the same case reads 0.641 dB of drift and a 0.628 dB preamble (commit 60e8e74's layout).
+   With the drawn core in the receiver, 0x0A6B from power-up at slow_hot and 50 mV drifted 1.567 dB across its four zeros and the preamble ended 2.00 dB above the setpoint (``signoff sim`` of the bits testbench with ``signoff/core.toml``, layout of commit 5f922fe), against 0.61 and 0.62 dB with LimGm's schematic. The window sense's mirror nodes ran between the automatic NMOS rows and the PMOS rows near the top of the cell, and carried 62 fF (wq, 18 fF to ground and 17 fF to vst), 78 fF (wd) and 101 fF (dz). The current that charges them while the supply ramps comes through the diodes MLQ and MLP, so MLV copies it into the arm capacitor and MLM into the window capacitor, and the fast close then ended the window while the output was still high. In a copy of that run to 24 us with LimGm's nodes saved, the arm capacitor stood at 0.35 V at 1.5 us and 0.41 V at 2 us and the window capacitor at 0.11 V, the window capacitor passed 0.5 V near 4 us and stood at the supply by 5 us, and the output stayed 14.6 to 14.9 dB high until 12 us. With the window's devices in three rows of their own beside the input pair (the vset units with the tails, the mirror NMOS, the mirror PMOS), wq carries 19.4 fF, wd 34.3 fF and dz 42.8 fF, and the same case reads 0.641 dB of drift and a 0.628 dB preamble (commit 60e8e74's layout). The same copy of its run reads 0.17 V on the arm capacitor and 0.05 V on the window capacitor at 2 us, 0.30 V on the window capacitor at 4 us and 0.45 V at 11 us; it reaches the supply between 12 and 14 us, while the output falls from 6.1 to 2.7 dB above the setpoint. With the drawn core 0x0A6B is recovered whole at 0.5 and 50 mV at all four corners, with 0.35 to 0.80 dB of drift and a 0.32 to 0.76 dB preamble (``signoff sim`` of the bits testbench with ``signoff/core.toml``, same layout).
