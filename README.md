@@ -81,7 +81,7 @@ bash .ci/setup && make typical
 bash .ci/setup && make test
 ```
 
-`signoff` is a tool the project needs: it runs the testbenches at every corner and judges each figure against the limits of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` draws the core (`make layout`), extracts the peak detector (`make extracted`), and runs `signoff/surga.toml` for the receiver and, beside it, `signoff/core.toml` for the drawn core (DRC, LVS and one row on each drawn cell). Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which `make test` prints.
+`signoff` is a tool the project needs: it runs the testbenches at every corner and judges each figure against the limits of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` draws the core (`make layout`), extracts the peak detector (`make extracted`), and runs `signoff/surga.toml` for the receiver and, beside it, `signoff/core.toml` for the drawn core (DRC, LVS, one row on each drawn cell, and two receiver rows with the whole drawn core). Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which `make test` prints.
 
 ## Pins
 
